@@ -1,0 +1,98 @@
+"""adc_ramp: the whole converter on transistors (zeboc_core) with its logic in d_cosim,
+converting the 8-level ramp (-0.7, -0.5, ..., +0.7 V differential) and the two ends +-0.8 V,
+one conversion a level, each after the input has settled. Input common mode 0.9 V, each input
+through 50 ohm.
+
+Simulated: power-down for 100 ns, release, one warm-up conversion at 0 V, then the 10 levels:
+about 12.2 us of transient in one ngspice run (one thread).
+
+Trim words: nominal (16 * w) until the model and the trim script exist; so this bench prints
+inl_untrimmed_lsb (the project's row `convert`) and not yet inl_lsb or model_err_lsb.
+
+Prints: inl_untrimmed_lsb (largest distance of a ramp level's corrected code from the line
+through the codes of the first and last levels), range_ok (1 when -0.8 V and +0.8 V convert
+unsaturated and in order), lsb_mv (one code, from the +-0.7 V codes), offset_lsb (the 0 V-
+interpolated code against 512, from the endpoint line) and each level's code as a comment.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import zeboc_run as zr  # noqa: E402
+
+RAMP = [-0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7]
+LEVELS = [0.0, -0.8] + RAMP + [0.8]          # the first is the warm-up conversion
+T_PD = 100e-9                                  # PD falls on this clock edge region
+CM = 0.9
+
+
+def main():
+    c = zr.Corner()
+    zr.compile_logic(c.dir)
+    # Conversion n tracks in [t0 + n*T_CONV, t0 + n*T_CONV + 3.5 T_CLK); the input changes in
+    # the middle of the previous conversion's hold phase, 500 ns before the next track starts.
+    # t0 (the first conversion's start) is read back from the logic's report and checked.
+    t_first = first_conversion_start()
+    pts_p, pts_n = [(0.0, CM)], [(0.0, CM)]
+    for n, v in enumerate(LEVELS):
+        t_change = t_first + n * zr.T_CONV - 0.5e-6 if n else 0.0
+        if n:
+            pts_p += [(t_change, pts_p[-1][1]), (t_change + 1e-9, CM + v / 2)]
+            pts_n += [(t_change, pts_n[-1][1]), (t_change + 1e-9, CM - v / 2)]
+        else:
+            pts_p, pts_n = [(0.0, CM + v / 2)], [(0.0, CM - v / 2)]
+    t_stop = t_first + len(LEVELS) * zr.T_CONV + 2.5 * zr.T_CLK
+    deck = zr.deck_head(c, "adc_ramp: whole converter, 8-level ramp and +-0.8 V")
+    deck += "\n".join([
+        f"Vpd pd 0 pwl(0 {{vdd}} {T_PD:.4e} {{vdd}} {T_PD + 0.2e-9:.4e} 0)",
+        f"Vsp srcp 0 {zr.pwl(pts_p)}",
+        f"Vsn srcn 0 {zr.pwl(pts_n)}",
+        "Rsp srcp vinp 50",
+        "Rsn srcn vinn 50",
+        ".control",
+        "set num_threads=1",
+        "save v(valid) v(trk)",
+        f"tran 0.1n {t_stop:.4e} 0 0.1n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    text = zr.run_ngspice(c, deck, "adc_ramp.sp", "adc_ramp.log")
+    codes = zr.parse_codes(text)
+    if len(codes) != len(LEVELS):
+        zr.die(f"expected {len(LEVELS)} codes, the logic printed {len(codes)}")
+
+    # Each code's sample must fall in its own level's settled window.
+    for n, (code, v) in enumerate(zip(codes, LEVELS)):
+        start = t_first + n * zr.T_CONV
+        if not start + 3.0 * zr.T_CLK < code["t_sample"] < start + 4.0 * zr.T_CLK:
+            zr.die(f"conversion {n} sampled at {code['t_sample']*1e9:.1f} ns, "
+                   f"expected about {(start + 3.5 * zr.T_CLK)*1e9:.1f} ns")
+        print(f"# level {v:+.2f} V: DOUT {code['dout']:4d}  D {zr.raw_sum(code['d']):4d}  "
+              f"(sampled at {code['t_sample']*1e9:.1f} ns)")
+    by_level = {v: code for v, code in zip(LEVELS[1:], codes[1:])}
+    ramp_codes = [by_level[v]["dout"] for v in RAMP]
+    c0, c1 = ramp_codes[0], ramp_codes[-1]
+    slope = (c1 - c0) / (RAMP[-1] - RAMP[0])
+    inl = max(abs(code - (c0 + slope * (v - RAMP[0]))) for v, code in zip(RAMP, ramp_codes))
+    lo, hi = by_level[-0.8], by_level[0.8]
+    range_ok = int(0 < zr.raw_sum(lo["d"]) < zr.raw_sum(hi["d"]) < 1032
+                   and 0 < lo["dout"] < c0 and c1 < hi["dout"] < 1023)
+    lsb_mv = 1e3 / slope if slope > 0 else float("nan")
+    offset = (c0 + slope * (0.0 - RAMP[0])) - 512
+    print(f"inl_untrimmed_lsb = {inl:.3f}")
+    print(f"range_ok = {range_ok}")
+    print(f"lsb_mv = {lsb_mv:.4f}")
+    print(f"offset_lsb = {offset:.2f}")
+
+
+def first_conversion_start():
+    """The first conversion after PD release starts two clock edges after release (the reset
+    synchroniser) on the next rising edge: PD falls at 100 ns, between the edges at 62.5 and
+    125 ns, so the synchroniser's output rises at 187.5 ns and cycle 0 begins at that edge.
+    main() checks every sample time against this frame and fails if the logic differs."""
+    edge_after_pd = (int(T_PD / zr.T_CLK) + 1) * zr.T_CLK
+    return edge_after_pd + 1 * zr.T_CLK
+
+
+if __name__ == "__main__":
+    main()

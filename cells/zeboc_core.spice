@@ -1,0 +1,90 @@
+* zeboc_core: the analog core of ZEBOC, hand-written (not a leaf; benches .include it).
+* Two top-plate sampling switches, two always-off cross-coupled copies of them, the capacitor
+* array with its offset halves, 28 bottom-plate drivers, the comparator, and the few inverters
+* that make TRKB and the P-side complements of X.
+*
+* Ports: VINP VINN VREFP VREFN VDD VSS TRK CMPCK X11..X0 XA XB CMPP CMPN
+*   X11 is the 480 group, X0 the last 1 (X[11:0] of the architecture, one port a bit).
+*   x = 1 puts the P-side bottom plate on VREFN and the N-side bottom plate on VREFP, so it
+*   lowers the top-plate difference by 2u*w (u = Vref*Cu/Ct). XA, XB: offset halves.
+*
+* Drivers: zeboc_drv is a unit for 16 Cu; each group gets m = max(1, round(units/16)) so that
+* all groups settle with about the same time constant. The small groups are over-driven: their
+* settling is then set by the top plate, not by the driver.
+
+.subckt zeboc_core VINP VINN VREFP VREFN VDD VSS TRK CMPCK
++ X11 X10 X9 X8 X7 X6 X5 X4 X3 X2 X1 X0 XA XB CMPP CMPN
+
+* --- sampling: top-plate transmission gates, on while TRK is high -----------------------------
+XSWP VINP TOPP TRK TRKB VDD VSS zeboc_tg
+XSWN VINN TOPN TRK TRKB VDD VSS zeboc_tg
+* Always-off copies, cross-coupled (VINP to TOPN, VINN to TOPP): the off switches' drain and
+* well capacitance couples the moving input into the held top plates; the copies put the same
+* coupling on the other side, so it cancels in the difference (second review, case 1).
+XSWPD VINP TOPN VSS VDD VDD VSS zeboc_tg
+XSWND VINN TOPP VSS VDD VDD VSS zeboc_tg
+
+* TRKB: one inverter; the gates of 4 switches (a few fF) need no more than minimum width.
+XMTI_N TRKB TRK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMTI_P TRKB TRK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* --- capacitor array ------------------------------------------------------------------------
+XDAC TOPP TOPN BP11 BP10 BP9 BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0
++ BN11 BN10 BN9 BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BPA BPB BNA BNB VSS zeboc_cdac
+
+* --- P-side complements of the control word: minimum inverters (each drives one pre-driver) ---
+.subckt zeboc_core_inv A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends zeboc_core_inv
+XI11 X11 XN11 VDD VSS zeboc_core_inv
+XI10 X10 XN10 VDD VSS zeboc_core_inv
+XI9 X9 XN9 VDD VSS zeboc_core_inv
+XI8 X8 XN8 VDD VSS zeboc_core_inv
+XI7 X7 XN7 VDD VSS zeboc_core_inv
+XI6 X6 XN6 VDD VSS zeboc_core_inv
+XI5 X5 XN5 VDD VSS zeboc_core_inv
+XI4 X4 XN4 VDD VSS zeboc_core_inv
+XI3 X3 XN3 VDD VSS zeboc_core_inv
+XI2 X2 XN2 VDD VSS zeboc_core_inv
+XI1 X1 XN1 VDD VSS zeboc_core_inv
+XI0 X0 XN0 VDD VSS zeboc_core_inv
+XIA XA XNA VDD VSS zeboc_core_inv
+XIB XB XNB VDD VSS zeboc_core_inv
+
+* --- bottom-plate drivers: P side fed the complements, N side the bits ------------------------
+*   group units:   480  256  136  72  40  22  12  6  4  2  1  1 | A 64  B 64
+*   m (16 Cu/unit): 30   16    9   5   3   1   1  1  1  1  1  1 |    4     4
+XDP11 XN11 BP11 VREFP VREFN VDD VSS zeboc_drv m=30
+XDP10 XN10 BP10 VREFP VREFN VDD VSS zeboc_drv m=16
+XDP9 XN9 BP9 VREFP VREFN VDD VSS zeboc_drv m=9
+XDP8 XN8 BP8 VREFP VREFN VDD VSS zeboc_drv m=5
+XDP7 XN7 BP7 VREFP VREFN VDD VSS zeboc_drv m=3
+XDP6 XN6 BP6 VREFP VREFN VDD VSS zeboc_drv m=1
+XDP5 XN5 BP5 VREFP VREFN VDD VSS zeboc_drv m=1
+XDP4 XN4 BP4 VREFP VREFN VDD VSS zeboc_drv m=1
+XDP3 XN3 BP3 VREFP VREFN VDD VSS zeboc_drv m=1
+XDP2 XN2 BP2 VREFP VREFN VDD VSS zeboc_drv m=1
+XDP1 XN1 BP1 VREFP VREFN VDD VSS zeboc_drv m=1
+XDP0 XN0 BP0 VREFP VREFN VDD VSS zeboc_drv m=1
+XDPA XNA BPA VREFP VREFN VDD VSS zeboc_drv m=4
+XDPB XNB BPB VREFP VREFN VDD VSS zeboc_drv m=4
+XDN11 X11 BN11 VREFP VREFN VDD VSS zeboc_drv m=30
+XDN10 X10 BN10 VREFP VREFN VDD VSS zeboc_drv m=16
+XDN9 X9 BN9 VREFP VREFN VDD VSS zeboc_drv m=9
+XDN8 X8 BN8 VREFP VREFN VDD VSS zeboc_drv m=5
+XDN7 X7 BN7 VREFP VREFN VDD VSS zeboc_drv m=3
+XDN6 X6 BN6 VREFP VREFN VDD VSS zeboc_drv m=1
+XDN5 X5 BN5 VREFP VREFN VDD VSS zeboc_drv m=1
+XDN4 X4 BN4 VREFP VREFN VDD VSS zeboc_drv m=1
+XDN3 X3 BN3 VREFP VREFN VDD VSS zeboc_drv m=1
+XDN2 X2 BN2 VREFP VREFN VDD VSS zeboc_drv m=1
+XDN1 X1 BN1 VREFP VREFN VDD VSS zeboc_drv m=1
+XDN0 X0 BN0 VREFP VREFN VDD VSS zeboc_drv m=1
+XDNA XA BNA VREFP VREFN VDD VSS zeboc_drv m=4
+XDNB XB BNB VREFP VREFN VDD VSS zeboc_drv m=4
+
+* --- comparator: evaluates while CMPCK is high; CMPP = 1 while TOPP > TOPN --------------------
+XCMP TOPP TOPN CMPCK CMPP CMPN VDD VSS zeboc_cmp
+
+.ends zeboc_core
