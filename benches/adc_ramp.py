@@ -22,7 +22,7 @@ import zeboc_run as zr  # noqa: E402
 
 RAMP = [-0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7]
 LEVELS = [0.0, -0.8] + RAMP + [0.8]          # the first is the warm-up conversion
-T_PD = 100e-9                                  # PD falls on this clock edge region
+T_PD = 100.3e-9                                # PD falls between the edges at 62.5 and 125 ns
 CM = 0.9
 
 
@@ -30,12 +30,13 @@ def main():
     c = zr.Corner()
     zr.compile_logic(c.dir)
     # Conversion n tracks in [t0 + n*T_CONV, t0 + n*T_CONV + 3.5 T_CLK); the input changes in
-    # the middle of the previous conversion's hold phase, 500 ns before the next track starts.
+    # the previous conversion's hold phase, 479.7 ns before the next track starts (off the
+    # clock edges, so that no source breakpoint meets a logic event).
     # t0 (the first conversion's start) is read back from the logic's report and checked.
     t_first = first_conversion_start()
     pts_p, pts_n = [(0.0, CM)], [(0.0, CM)]
     for n, v in enumerate(LEVELS):
-        t_change = t_first + n * zr.T_CONV - 0.5e-6 if n else 0.0
+        t_change = t_first + n * zr.T_CONV - 479.7e-9 if n else 0.0
         if n:
             pts_p += [(t_change, pts_p[-1][1]), (t_change + 1e-9, CM + v / 2)]
             pts_n += [(t_change, pts_n[-1][1]), (t_change + 1e-9, CM - v / 2)]
@@ -44,7 +45,7 @@ def main():
     t_stop = t_first + len(LEVELS) * zr.T_CONV + 2.5 * zr.T_CLK
     deck = zr.deck_head(c, "adc_ramp: whole converter, 8-level ramp and +-0.8 V")
     deck += "\n".join([
-        f"Vpd pd 0 pwl(0 {{vdd}} {T_PD:.4e} {{vdd}} {T_PD + 0.2e-9:.4e} 0)",
+        f"Vpd pd 0 pwl(0 {{vdd}} {T_PD:.5e} {{vdd}} {T_PD + 0.2e-9:.5e} 0)",
         f"Vsp srcp 0 {zr.pwl(pts_p)}",
         f"Vsn srcn 0 {zr.pwl(pts_n)}",
         "Rsp srcp vinp 50",

@@ -73,6 +73,13 @@ def compile_logic(run_dir, words=NOMINAL_WORDS, trim_mode=0, name="zeboc_logic.v
         die("iverilog failed:\n" + res.stdout + res.stderr)
 
 
+# The 16 MHz clock reaches only the logic, through an adc_bridge at VDD/2, so a sine that
+# crosses VDD/2 rising at 62.5 ns * n (0.12 V/ns there) gives the logic the same edges as a
+# pulse. A pulse source is not used: its breakpoints, meeting d_cosim's own event breakpoints,
+# stop ngspice with "timestep too small" (doc/failures.md).
+CLOCK = "Vclk clk 0 sin({vdd/2} 1.2 16meg 0 0 0)"
+
+
 def deck_head(c, title):
     return "\n".join([
         title,
@@ -84,8 +91,7 @@ def deck_head(c, title):
         "Vdd vdd 0 {vdd}",
         "Vrp vrefp 0 {vrefp}",
         "Vrn vrefn 0 {vrefn}",
-        # 16 MHz, 0.2 ns edges, rising edges at 62.5 ns * n
-        "Vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)",
+        CLOCK,
     ]) + "\n"
 
 
