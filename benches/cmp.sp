@@ -46,7 +46,7 @@ save v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.dp) v(xdut.dn) v(xdut.lp) v(xdu
 * Loop state lives in the const plot: each tran makes a new current plot, so every result is
 * handed over through a shell variable, then 'setplot const' and 'destroy all'.
 setplot const
-let vh = {vdd}/2
+let vh = 0
 
 * ---- 1. offset bisection, once after a 0 (vpre < 0) and once after a 1 (vpre > 0) --------
 let offs = vector(2)
@@ -56,18 +56,21 @@ foreach pre -20m 20m
 * the ends of the search must decide as expected
   alterparam vtest = -40m
   reset
-  tran 10p 130n
+  tran 50p 130n
   if time[length(time)-1] < 129.9n
     echo "ERROR: transient stopped early"
     quit 1
   end
   meas tran dlo find v(outp) at=124n
   set dlos = "$&dlo"
+  let vhv = v(vdd)[0]/2
+  set vhs = "$&vhv"
   setplot const
   destroy all
+  let vh = $vhs
   alterparam vtest = 40m
   reset
-  tran 10p 130n
+  tran 50p 130n
   if time[length(time)-1] < 129.9n
     echo "ERROR: transient stopped early"
     quit 1
@@ -91,7 +94,7 @@ foreach pre -20m 20m
     let mid = (lo + hi)/2
     alterparam vtest = $&mid
     reset
-    tran 10p 130n
+    tran 50p 130n
     if time[length(time)-1] < 129.9n
       echo "ERROR: transient stopped early"
       quit 1
@@ -122,7 +125,7 @@ alterparam vpre = -20m
 let vt = off0 + 0.78m
 alterparam vtest = $&vt
 reset
-tran 10p 155n
+tran 50p 155n
 if time[length(time)-1] < 154.9n
   echo "ERROR: transient stopped early"
   quit 1
@@ -161,7 +164,7 @@ alterparam vpre = 20m
 let vt = off1 - 0.78m
 alterparam vtest = $&vt
 reset
-tran 10p 130n
+tran 50p 130n
 if time[length(time)-1] < 129.9n
   echo "ERROR: transient stopped early"
   quit 1

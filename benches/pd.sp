@@ -11,7 +11,8 @@ XADC vinp vinn vrefp vrefn vdd 0 clk pd valid trk zeboc_adc
 Vdd vdd 0 {vdd}
 Vrp vrefp 0 {vrefp}
 Vrn vrefn 0 {vrefn}
-Vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
+* The clock: a sine crossing VDD/2 rising at 62.5 ns * n (see benches/wake.sp).
+Vclk clk 0 sin({vdd/2} 1.2 16meg 0 0 0)
 Vpd pd 0 {vdd}
 Vsp srcp 0 1.05
 Vsn srcn 0 0.75

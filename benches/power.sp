@@ -12,8 +12,9 @@ XADC vinp vinn vrefp vrefn vdd 0 clk pd valid trk zeboc_adc
 Vdd vdd 0 {vdd}
 Vrp vrefp 0 {vrefp}
 Vrn vrefn 0 {vrefn}
-Vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
-Vpd pd 0 pwl(0 {vdd} 100n {vdd} 100.2n 0)
+* The clock: a sine crossing VDD/2 rising at 62.5 ns * n (see benches/wake.sp).
+Vclk clk 0 sin({vdd/2} 1.2 16meg 0 0 0)
+Vpd pd 0 pwl(0 {vdd} 100.3n {vdd} 100.5n 0)
 Vsp srcp 0 0.95
 Vsn srcn 0 0.85
 Rsp srcp vinp 50
