@@ -13,7 +13,8 @@
 *                       cleared at 2.9 us, so the post script measures one code 2u = step/40
 *   conversions 3..66   -1 dBFS sine, 0.713 V peak differential, 31/64 MHz = 484.375 kHz:
 *                       31 cycles in 64 conversions, coherent, every sample at its own phase
-* Simulated length: 67 conversions = 67 us.
+* Simulated length: 67 conversions = 67 us; about 2 minutes at one thread on this machine
+* (signoff sim, tt, ss_cold, ss_hot each 2.0 min).
 *
 * Written to the run folder (track.dat, one time column): both top plates, both ideal source
 * nodes, TRK and TRKB. benches/track_post.py reads it and prints step_err_lsb,

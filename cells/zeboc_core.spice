@@ -1,6 +1,5 @@
 * zeboc_core: the analog core of ZEBOC, hand-written (not a leaf; benches .include it).
-* Two top-plate sampling switches, two always-off cross-coupled copies of them, the capacitor
-* array with its offset halves, 28 bottom-plate drivers, the comparator, and the few inverters
+* Two top-plate sampling switches, the capacitor array with its offset halves, 28 bottom-plate drivers, the comparator, and the few inverters
 * that make TRKB and the P-side complements of X.
 *
 * Ports: VINP VINN VREFP VREFN VDD VSS TRK CMPCK X11..X0 XA XB CMPP CMPN
@@ -16,15 +15,14 @@
 + X11 X10 X9 X8 X7 X6 X5 X4 X3 X2 X1 X0 XA XB CMPP CMPN
 
 * --- sampling: top-plate transmission gates, on while TRK is high -----------------------------
+* zeboc_tg puts its wells on the rails while holding, so the moving input does not couple into
+* the held top plates through the switches' junctions (second review, case 1: the track bench's
+* hold_drift). Always-off cross-coupled copies were tried and removed: with the wells switched
+* they changed the drift by nothing measurable and added 10 fF to each top plate.
 XSWP VINP TOPP TRK TRKB VDD VSS zeboc_tg
 XSWN VINN TOPN TRK TRKB VDD VSS zeboc_tg
-* Always-off copies, cross-coupled (VINP to TOPN, VINN to TOPP): the off switches' drain and
-* well capacitance couples the moving input into the held top plates; the copies put the same
-* coupling on the other side, so it cancels in the difference (second review, case 1).
-XSWPD VINP TOPN VSS VDD VDD VSS zeboc_tg
-XSWND VINN TOPP VSS VDD VDD VSS zeboc_tg
 
-* TRKB: one inverter; the gates of 4 switches (a few fF) need no more than minimum width.
+* TRKB: one inverter for the PMOS gates and the well switches of two switches (about 40 fF).
 XMTI_N TRKB TRK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMTI_P TRKB TRK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
