@@ -5,22 +5,26 @@ ZEBOC comparator resolve time (zeboc_cmp schematic)
 * input of one sign, sets the held outputs; the second, at the test level, is judged by OUTP
 * at its end.
 * 1. Offset: bisection of the test level over +-40 mV, 14 steps (5 uV), once after a 0 and once
-*    after a 1 (the held state must not move the threshold); 28 runs.
+*    after a 1 (the held state must not move the threshold); with the two end checks each,
+*    32 runs.
 * 2. Resolve: test level = offset after a 0 + 0.78 mV (OUTP must rise) and offset after a 1
 *    - 0.78 mV (OUTN must rise); t_resolve = CLK crossing VDD/2 to that output crossing VDD/2,
-*    the worse of the two; 2 runs.
+*    the worse of the two; 2 runs (the first 155 ns long, for the charge of one evaluation).
 * 3. Kickback: a second instance whose inputs are 3 pF top plates (held through 1 Gohm, time
 *    constant 3 ms), 20 mV apart: common-mode dip of the plates while evaluating, and the
 *    differential change from before an evaluation to the end of its reset.
-* In all, 31 runs of 130 ns and one of 155 ns. Prints offset_mv (INP - INN that splits the decisions, the mean
-* of the two), hyst_mv, t_resolve_ns, kick_cm_mv, kick_diff_uv and i_cmp_ua (VDD current at
-* 12 evaluations per 1 us conversion, from the charge of one evaluation and reset).
+* 4. Leakage: CLK held low (the reset and power-down state) for one 2 us run.
+* In all, 33 runs of 130 ns, one of 155 ns and one of 2 us (6.4 us simulated). Prints
+* offset_mv (INP - INN that splits the decisions, the mean of the two), hyst_mv (threshold
+* after a 1 minus after a 0), t_resolve_ns (and _p_, _n_), kick_cm_mv, kick_diff_uv,
+* i_cmp_ua (VDD current at 12 evaluations per 1 us conversion, from the charge of one
+* evaluation and its reset) and i_leak_na (VDD current averaged over 1.5 to 2 us of run 4).
 
-.param vcm=0.9 vtest=0 vpre=-20m
+.param vcm=0.9 vtest=0 vpre=-20m ckamp=1
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
-VCK clk 0 PULSE(0 {vdd} 31.25n 0.1n 0.1n 31.05n 62.5n)
+VCK clk 0 PULSE(0 {vdd*ckamp} 31.25n 0.1n 0.1n 31.05n 62.5n)
 * evaluation 1 at vpre (31.25 to 62.5 ns), the level moves during reset, evaluation 2 at vtest
 * (93.75 to 125 ns)
 VIP inp 0 PWL(0 {vcm+vpre/2} 70n {vcm+vpre/2} 71n {vcm+vtest/2})
@@ -181,6 +185,20 @@ set tns = "$&tn"
 setplot const
 destroy all
 
+* ---- 4. leakage: CLK held low for 2 us (both instances, half is one) -----------------------
+alterparam ckamp = 0
+reset
+tran 1n 2u
+if time[length(time)-1] < 1.999u
+  echo "ERROR: transient stopped early"
+  quit 1
+end
+meas tran ilk avg i(vdd) from=1.5u to=2u
+let ilkv = -1e9*ilk/2
+set ilks = "$&ilkv"
+setplot const
+destroy all
+
 let t_resolve_p_ns = $tps
 let t_resolve_n_ns = $tns
 print t_resolve_p_ns
@@ -194,8 +212,10 @@ print t_resolve_ns
 let kick_cm_mv = $kcms
 let kick_diff_uv = $kdfs
 let i_cmp_ua = $iqs
+let i_leak_na = $ilks
 print kick_cm_mv
 print kick_diff_uv
 print i_cmp_ua
+print i_leak_na
 .endc
 .end

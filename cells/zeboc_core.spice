@@ -1,6 +1,6 @@
 * zeboc_core: the analog core of ZEBOC, hand-written (not a leaf; benches .include it).
-* Two top-plate sampling switches, the capacitor array with its offset halves, 28 bottom-plate drivers, the comparator, and the few inverters
-* that make TRKB and the P-side complements of X.
+* Two top-plate sampling switches, the capacitor array with its offset halves, 28 bottom-plate
+* drivers, the comparator, and the few inverters that make TRKB and the P-side complements of X.
 *
 * Ports: VINP VINN VREFP VREFN VDD VSS TRK CMPCK X11..X0 XA XB CMPP CMPN
 *   X11 is the 480 group, X0 the last 1 (X[11:0] of the architecture, one port a bit).
