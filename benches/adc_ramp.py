@@ -13,6 +13,8 @@ Prints: inl_untrimmed_lsb (largest distance of a ramp level's corrected code fro
 through the codes of the first and last levels), range_ok (1 when -0.8 V and +0.8 V convert
 unsaturated and in order), lsb_mv (one code, from the +-0.7 V codes), offset_lsb (the 0 V-
 interpolated code against 512, from the endpoint line) and each level's code as a comment.
+Writes adc_ramp.dat (top-plate difference, CMPCK, CMPP, TRK, VALID) in the run folder for the
+datasheet's plots.
 """
 import os
 import sys
@@ -52,8 +54,13 @@ def main():
         "Rsn srcn vinn 50",
         ".control",
         "set num_threads=1",
-        "save v(valid) v(trk)",
+        "save v(valid) v(trk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(xadc.cmpck) v(xadc.cmpp)",
         f"tran 0.1n {t_stop:.4e} 0 0.1n",
+        # a few nodes for the datasheet's conversion plot (tools/plots.py)
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata adc_ramp.dat v(xadc.xcore.topp)-v(xadc.xcore.topn) v(xadc.cmpck) v(xadc.cmpp)"
+        " v(trk) v(valid)",
         ".endc",
         ".end",
     ]) + "\n"

@@ -1,6 +1,9 @@
 """Post script of the wake bench: reads the codes that the logic printed (run.log) and the VALID
-and PD waveforms (wake.dat) in the run folder, checks the power-down behaviour of F7 and prints
-t_first_code_us and first_code_err_lsb. The times are those of benches/wake.sp."""
+and PD waveforms (wake.dat) in the run folder and prints t_first_code_us, first_code_err_lsb and
+wake_sequence_ok (1 when VALID came only from whole conversions after each release, at the
+expected edges, and fell at once when PD rose in the VALID cycle; F7). The first code after a
+release is the first VALID after it, whatever its time. The times are those of
+benches/wake.sp."""
 import os
 import re
 import sys
@@ -45,15 +48,18 @@ for rel, end in zip(RELEASES, ends):
         expected.append(tv)
         tv += 16 * T_CLK
 got = [c[1] for c in codes]
-if len(got) != len(expected) or any(abs(a - b) > 1e-9 for a, b in zip(got, expected)):
-    die("VALID times differ from whole conversions after each release: got "
-        + ", ".join(f"{x*1e9:.1f}" for x in got) + " ns; expected "
-        + ", ".join(f"{x*1e9:.1f}" for x in expected) + " ns")
+sequence_ok = int(len(got) == len(expected)
+                  and all(abs(a - b) < 1e-9 for a, b in zip(got, expected)))
+if not sequence_ok:
+    print("# VALID times differ from whole conversions after each release: got "
+          + ", ".join(f"{x*1e9:.1f}" for x in got) + " ns; expected "
+          + ", ".join(f"{x*1e9:.1f}" for x in expected) + " ns")
 
 # VALID must fall with PD (PD raised in the VALID cycle at 5200.3 ns).
 i = np.searchsorted(t, PD_RISES[1] + 2e-9)
 if valid[i] > vdd / 2:
-    die("VALID stayed high after PD rose in the VALID cycle")
+    sequence_ok = 0
+    print("# VALID stayed high after PD rose in the VALID cycle")
 
 for c in codes:
     print(f"# code {c[2]:4d} sampled at {c[0]*1e9:8.1f} ns, VALID at {c[1]*1e9:8.1f} ns")
@@ -74,5 +80,6 @@ if len(after_3) < 3:
 steady_b = np.mean(after_3[1:])
 err = max(abs(first_2 - steady_a), abs(after_3[0] - steady_b))
 print(f"# steady codes: A {steady_a:.1f}, B {steady_b:.1f}; first codes {first_2}, {after_3[0]}")
+print(f"wake_sequence_ok = {sequence_ok}")
 print(f"t_first_code_us = {max(t_first)*1e6:.4f}")
 print(f"first_code_err_lsb = {err:.2f}")

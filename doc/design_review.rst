@@ -1,0 +1,45 @@
+Second review of the plan: cases that held
+==========================================
+
+Cases from the second review of the plan ("Cases from a second review of the plan"), entered
+here where they held for the plan, with what the project does about each. Both were checked on
+the plan itself: case 1 by simulation on the transistors, case 2 by the SAR search's arithmetic.
+
+Case 1: the input couples into the held top plates
+--------------------------------------------------
+
+After TRK falls the sampling switches are off, but each still couples its input to its top plate
+through its off capacitance: the drain overlap of both devices and, with the PMOS well on the
+input, the PMOS drain-to-well junction. A 490 kHz, -1 dBFS input keeps moving by up to 0.7 V
+through the twelve decisions, so the held difference drifts by a fraction of a percent of that
+swing, which is several codes by the last decisions. An early decision taken just above its
+threshold cannot be undone by the later ones, so the code errs near the thresholds. No row saw
+it: the ramp and wake benches hold their inputs still, the model takes its hold step from DC
+levels, and the track bench read its held values at one fixed time.
+
+What the project does: zeboc_core carries two always-off copies of the sampling switch, cross-
+coupled (VINP to TOPN, VINN to TOPP), so the same coupling lands on both top plates and cancels
+in their difference. The track bench keeps the 490 kHz input moving through the hold and prints
+hold_drift_lsb, the largest change of the held difference from just after TRK falls to the last
+decision; the project's row hold_drift holds it to 0.25 LSB at every corner. The run without the
+copies is recorded in doc/failures.md. A copy must not take its PMOS well from the far input: its
+drain then sits a full differential input away from its well (doc/failures.md).
+
+Case 2: the trim script's refusal rules reject healthy parts
+------------------------------------------------------------
+
+With exact arithmetic the SAR search leaves less than two units after the decision of weight 2,
+so the last decision (weight 1) can only be 1 when every decision before it was, at a sum of
+1032: in a sweep of the search over 0 to 1035 units it is 1 only above 1032. The trim ramp with
+its injected offset reaches about 516 + 0.7 V / 1.68 mV + 64, about 996 units, so the last
+decision never toggles, and a rule asking for flipping pairs on every decision refuses every
+part. With comparator noise it toggles only after an earlier decision misread low, and least
+squares then gives it about half a unit, which the +-10 % word rule refuses. Separately, a good
+part with a delta of 128.5 gives pair differences alternating between 128 and 129, a residual of
+0.5 LSB rms before any noise, which the 0.5 LSB residual rule refuses.
+
+What the project does: the trim script is not built yet. Its description (trim/README.md) fixes
+the last word at its nominal value and exempts it from the pair-count and +-10 % rules, and sets
+the residual limit at 0.8 LSB, above quantization plus the permitted comparator noise. Its test
+list includes a healthy record with delta = 128.5 and the budgeted noise, which must get twelve
+words. The case stands on signoff/pending until the script and its tests exist.
