@@ -4,7 +4,7 @@ SHELL := /bin/bash
 LEAVES := zeboc_tg zeboc_cdac zeboc_drv zeboc_cmp
 BUILT  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists built-netlists sar_tb synth ramp test pending clean
+.PHONY: all netlists built-netlists sar_tb synth ramp test plots clean
 
 all: ramp
 
@@ -28,7 +28,8 @@ synth:
 # The main job: the whole converter on transistors converts the 8-level ramp and +-0.8 V at
 # typical; prints each level's code and the figures.
 ramp: built-netlists
-	signoff sim signoff/zeboc.toml adc_ramp --corner tt
+	signoff sim signoff/zeboc.toml adc_ramp --corner tt --samples 0
+	@grep '^# level' build/signoff/zeboc.sim.adc_ramp/spec/adc_ramp/tt/command.log
 
 test: built-netlists
 	python3 tools/timed.py signoff run signoff/zeboc.toml
@@ -37,3 +38,7 @@ test: built-netlists
 
 clean:
 	rm -rf build
+
+# Datasheet plots from the last `make test` run's folders (needs matplotlib).
+plots:
+	python3 tools/plots.py

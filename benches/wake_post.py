@@ -10,11 +10,13 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from zeboc_run import CODE_RE  # noqa: E402  the line format the logic prints
+
 RUN = os.environ.get("SIGNOFF_DIR", ".")
 RELEASES = [100.3e-9, 3040.3e-9, 5638.7e-9]
 PD_RISES = [2775.3e-9, 5200.3e-9]
 T_CLK = 62.5e-9
-CODE_RE = re.compile(r"ZEBOC_CODE t_sample_ns=(\S+) t_valid_ns=(\S+) dout=(\d+) d=(\w+) pol=(\S+)")
 
 
 def die(msg):
