@@ -41,10 +41,10 @@ codes, about +-0.86 V.
 ## Results
 
 Schematic netlists (no layout extracted yet), nominal trim words. Every figure below comes from
-one run, `make test` (which runs `signoff run signoff/zeboc.toml`), on the circuits, benches and
-logic of commit 876aae1 (later commits changed only documents, the pending list and the CI
-script); each figure names its bench and corner. "Open" rows are in signoff/pending with their
-reasons. The run took 10.5 minutes on 8 cores.
+one run: `bash .ci/run` (that is `make test`, which runs `signoff run signoff/zeboc.toml`) on a
+fresh clone of commit c47a27b; `make test` in the work tree at commit 876aae1 gave the same
+figures. Each figure names its bench and corner. "Open" rows are in signoff/pending with their
+reasons. The run took 10.5 minutes on 8 cores and ended SIGNOFF OPEN.
 
 | row | figure | limit | result | corner |
 |---|---|---|---|---|
