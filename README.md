@@ -42,15 +42,17 @@ codes, about +-0.86 V.
 
 Schematic netlists (no layout extracted yet), nominal trim words. Every figure below comes from
 one run: `bash .ci/run` (that is `make test`, which runs `signoff run signoff/zeboc.toml`) on a
-fresh clone of commit c47a27b; `make test` in the work tree at commit 876aae1 gave the same
-figures. Each figure names its bench and corner. "Open" rows are in signoff/pending with their
-reasons. The run took 10.5 minutes on 8 cores and ended SIGNOFF OPEN.
+fresh clone of commit fb599f4; earlier runs of the same circuits (`make test` at 876aae1,
+`bash .ci/run` at c47a27b) gave the same figures. Each figure names its bench and corner.
+"Open" rows are in signoff/pending with their reasons. The run took 13.1 minutes on 8 cores and
+ended SIGNOFF OPEN (21 items passed, 6 open, none failed off the list).
 
 | row | figure | limit | result | corner |
 |---|---|---|---|---|
 | cmp_resolve | cmp.t_resolve_ns | <= 12 ns | 4.20 ns, met | ss_cold |
 | cmp_noise | cmp_noise.noise_mv | <= 0.5 mV rms | 0.109 mV, met | ss_cold |
 | cmp_noise_budget (project, F10) | cmp_noise.noise_mv | <= 0.3 mV rms | 0.148 / 0.170 / 0.183 mV, met | tt / ss_hot / ff_hot |
+| cmp_offset (project, F5 range) | cmp.offset_mv, 3 sigma of 20 draws | <= 12 mV | 8.78 mV, met | tt |
 | dac_settle | dac_settle.t_settle_ns | <= 20 ns | 6.03 / 5.03 ns, met (schematic array, 40 fF wiring estimate) | ss_cold / ss_hot |
 | wake_time | wake.t_first_code_us | <= 2 us | 1.174 us, met | ss_cold |
 | wake_error | wake.first_code_err_lsb | <= 3 LSB | 0 LSB, met | ss_cold |
@@ -67,9 +69,9 @@ reasons. The run took 10.5 minutes on 8 cores and ended SIGNOFF OPEN.
 | pd_current | pd.ipd_ua | <= 5 uA | open: needs the logic on kit cells; analog part 0.43 uA | ff_hot |
 | dnl, sfdr (stretch) | model.* | | not built | |
 
-Reported before trim: comparator offset sigma 3.0 mV over 20 mismatch draws at tt (3 sigma
-9.0 mV; `signoff sim signoff/zeboc.toml cmp --corner tt --samples 20`, commit 8f802fd); weight
-errors and the untrimmed SNDR wait for the model and the array layout.
+Reported before trim: the comparator offset, 3 sigma 8.78 mV about the mean over 20 mismatch
+draws at tt (row cmp_offset, recorded by the goal spec.cmp_offset; draws from -9.31 to
++8.78 mV). Each weight's error and the untrimmed SNDR wait for the model and the array layout.
 
 Plots (doc/plots/, made by `make plots` from the run's folders; see doc/plots/README.md):
 one conversion at tt, the ramp at tt, the DAC settling at ss_cold and the sampler's spectrum at
