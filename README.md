@@ -70,8 +70,7 @@ ended SIGNOFF OPEN (21 items passed, 6 open, none failed off the list).
 | dnl, sfdr (stretch) | model.* | | not built | |
 
 Reported before trim: the comparator offset, 3 sigma 8.78 mV about the mean over 20 mismatch
-draws at tt (row cmp_offset, recorded by the goal spec.cmp_offset; draws from -9.31 to
-+8.78 mV). Each weight's error and the untrimmed SNDR wait for the model and the array layout.
+draws at tt (row cmp_offset, recorded by the goal spec.cmp_offset). Each weight's error and the untrimmed SNDR wait for the model and the array layout.
 
 Plots (doc/plots/, made by `make plots` from the run's folders; see doc/plots/README.md):
 one conversion at tt, the ramp at tt, the DAC settling at ss_cold and the sampler's spectrum at
