@@ -80,6 +80,9 @@ stays open with its best figure. Runs: `signoff sim signoff/zeboc.toml track --c
   hold_drift row stays, with the input moving through the hold.
 
 ## 7. Comparator: memory offset, noise and offset in the first cuts
+Runs: `signoff sim signoff/zeboc.toml cmp --corner C` and `... cmp_noise --corner C` on each cut,
+and `... cmp --corner tt --samples 20` for the offset; the figures of the cut that stands are in
+the README.
 - Memory offset. Symptom: at tt, +0.78 mV after a held 0 still decided 0. Cause: a NAND latch
   hung directly on the StrongARM's outputs loaded them differently with its held state. Fix:
   inverters on LP/LN, then a NOR latch; the threshold no longer moves with the held state.
