@@ -87,7 +87,7 @@ After a fresh clone, two commands do everything:
 
 ```
 make ramp    # the main job: the whole converter on transistors converts the 8-level ramp and
-             # +-0.8 V at typical (about 4 minutes) and prints each level's code
+             # +-0.8 V at typical (3 minutes on this machine) and prints each level's code
 make test    # what CI runs: netlists rebuilt, `signoff run signoff/zeboc.toml` (every bench at
              # its corners, mismatch draws, planted faults), each bench's wall time, the open list
 ```
