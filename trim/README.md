@@ -1,31 +1,191 @@
-# odc_trim: production trim by offset double conversion (not built yet)
+# odc_trim: production trim by offset double conversion
 
-This folder will hold the production trim script, trim/odc_trim.tcl, and its tests. Until they
-exist, this description is what they must do; signoff/pending lists them as unbuilt.
+trim/odc_trim.tcl is ZEBOC's production trim (architecture, section 5). It reads the ODC record of
+a slow ramp over the central seven-eighths of full scale (+-0.7 V differential), each held sample
+converted twice, with +1/16 FS (POL = 1) and -1/16 FS (POL = 0) of offset injected. It drops the
+pairs in which either code saturates, solves the twelve weights by least squares with
+sum_k w_k = 1032 and the last weight fixed at its nominal 1 (refined by each code's half-bin
+term, "The fit" below), and writes twelve unsigned Q10.4 words (16 * w_k) for the pins
+W[167:0]. It refuses a part that fails any rule below, with a message and no words at all
+(design review, finding F9). Plain Tcl 8.6, no package.
 
-What it reads: the ODC record of a slow ramp over the central seven-eighths of full scale
-(+-0.7 V differential), each held sample converted twice, with +1/16 FS (POL = 1) and -1/16 FS
-(POL = 0) injected; one line a pair with the twelve raw decisions of each conversion.
+    tclsh trim/odc_trim.tcl RECORD WORDS
 
-What it does: drops pairs in which either code saturates, then solves
-sum_k (d+_k - d-_k) * w_k = delta by least squares over all pairs, with sum_k w_k = 1032, and
-writes twelve unsigned Q10.4 words (16 * w_k).
+| exit status | meaning |
+|---|---|
+| 0 | twelve words written to WORDS |
+| 1 | refused: one line `odc_trim: refused: ...` on stderr for each rule that failed, then `odc_trim: no words written` |
+| 2 | usage error (not two arguments) |
+| 3 | a fault of the script itself (`odc_trim: fault of the script ...` and the Tcl trace on stderr) |
 
-When it refuses (a clear message and no words at all; review finding F9):
-- a truncated record (a pair with fewer than twelve decisions on either side, or an odd line);
-- delta < 0 (a flipped offset sign), or delta outside 128 +- 15 %;
-- a decision, other than the last, with too few pairs in which d+ differs from d-;
-- a residual rms above 0.8 LSB;
-- a word, other than the last, outside +-10 % of its nominal or outside Q10.4.
+After exit status 1 or 3, WORDS does not exist: a file of that name left by an earlier run is
+removed (and stderr says so), so stale words are never taken for this part's. The words are
+written to WORDS.tmp and renamed to WORDS only when complete.
 
-The last decision (the final unit of weight 1) is fixed at its nominal word and is exempt from
+## The record
+
+A text file of lines, each ending in a line feed (LF, no carriage return), the last line
+included. Every line is one of three kinds; any other line (an empty line too) is refused.
+
+- A comment: its first character is `#`. Ignored.
+- A data line, one held sample: `+ P - M` or `+ P - M LEVEL`, fields separated by one space, no
+  space before the first or after the last. P is the twelve raw decisions of the conversion with
+  +64 units injected (POL = 1), M those of the conversion with -64 units (POL = 0) of the same
+  held sample; each is exactly twelve characters `0` or `1`, decision 0 (the 480 group) first,
+  decision 11 (the last unit) last. LEVEL, optional, is the ramp level of the sample in volts
+  (differential), a decimal number as `[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?`; the script only
+  reports the range of the levels it used.
+- The end line: `end N`, N the number of data lines in the record (decimal). It must be the last
+  line.
+
+A record is complete only if it has the end line, N matches the data lines, and the file ends
+with the end line's line feed: that is how a truncated record is caught, besides a malformed
+line. Example (three pairs):
+
+    # ODC record: the first three pairs of the tests' record healthy_128_5
+    + 001001001010 - 000001100010 -0.700000
+    + 001001001010 - 000001100010 -0.699650
+    + 001001010000 - 000001100001 -0.699300
+    end 3
+
+The trim mode of the logic (zeboc_sar, TRIM = 1) produces the "+" conversion first and the "-"
+one 16 cycles later on the same charge (architecture, section 3); the bench that will record it
+(not built: the trim mode is pending) is to write one data line a held sample, POL = 1 code
+first.
+
+## The fit
+
+Units are nominal LSB: one step of a weight-1 group. For pair i, e_ik = d+_ik - d-_ik. With
+correct weights, sum_k e_ik w_k = delta for every pair, delta being about 128 (the two
+injections). A pair is dropped as saturated when either conversion's twelve decisions are all 1
+or all 0. The unknowns are w_0 .. w_9 and delta; w_11 = 1 (nominal, exempt: second review of the
+plan, case 2) and w_10 = 1031 - sum_{k<10} w_k (the sum rule).
+
+1. First pass: the plain equation sum_k e_ik w_k = delta by least squares (normal equations,
+   Gaussian elimination with partial pivoting in double). Printed on stdout.
+2. Half-bin passes. A code D = sum_k d_k w_k stands for the bin [D, U) of sampled values that a
+   search on weights w gives it, U = min over the decisions with d_k = 0 of
+   (sum_{j<k} d_j w_j + w_k); the mean of a slow ramp's samples in that bin is D + s/2, s = U - D,
+   not D: a slow ramp spreads its samples evenly over the bin. The fitted equation is therefore
+
+       sum_k e_ik w_k + (s+_i - s-_i) / 2 = delta
+
+   where s depends linearly on the weights once the bounding decision is known. Each pass takes
+   the bins from the previous pass's weights and solves sum_i a_i ((a_i + b_i) . x - y_i') = 0
+   (a_i the plain equation's row, b_i the half-bin term's), until no weight moves by more than
+   1e-6 unit, at most 20 passes. A pattern that only noise gives (U <= D) gets s = 0.
+3. Residual: rms over the used pairs of the fitted equation's left side minus delta, in LSB.
+4. Words: round(16 * w_k).
+
+Why the half-bin term: the plain equation leaves each pair's quantization error, which is
+correlated with the low decisions, in its residual, so least squares is biased by a few
+hundredths of a unit (big weights high, the 4 and 2 groups low). On the tests' record
+`saturated` (below) the first cut, with the plain equation alone, missed the 0.1-unit bound:
+its word for decision 8 came out 0.110 unit low; with the half-bin passes, 0.048.
+
+## Refusal rules
+
+In the order applied. The record rules stop at the first failure; the pair rule stops before any
+solving; the rules on the fit are all checked and all that fail are reported.
+
+| rule | limit | catches |
+|---|---|---|
+| record unreadable, empty, not ending in a line feed, a line of no kind above, a line after the end line, no end line, or N not the number of data lines | | a truncated or damaged record |
+| pairs in which d+_k != d-_k, each decision k = 0 .. 10 (after the saturation drop) | at least 100 | no or too little injection, a dead group, a short record. The tests' accepted records (4000 samples) give 360 or more for every decision but the last; no injection gives 1 for decision 0 |
+| the least-squares system singular (a pivot below 1e-9 of the largest entry) | | pairs that do not determine the weights |
+| the half-bin passes do not settle | 20 passes, 1e-6 unit | an undecided fit |
+| delta < 0 | | a flipped offset sign (+ and - injection swapped) |
+| delta outside 128 +- 15 % | 108.8 to 147.2 | wrong, half or no injection |
+| residual rms | at most 0.8 LSB | quantization plus the permitted comparator noise (second review, case 2), not a broken search |
+| each word k = 0 .. 10 within +-10 % of 16 * nominal | abs(word - 16 w_nom) <= 0.1 * 16 w_nom | a group far off its design; for the weight-1 decision 10 this is +-0.1 unit (words 15 to 17) |
+| each word within Q10.4 | 0 to 16383 | an unwritable word (implied by the +-10 % rule except for the last word, which is 16) |
+
+The last decision (the final unit of weight 1) is fixed at its nominal word 16 and is exempt from
 the pair-count and +-10 % rules (second review of the plan, case 2): without noise it is 1 only
-when all others are, at a sum of 1032, which the trim ramp plus its offset (about 1021) never
-reaches, and with the comparator's budgeted noise least squares gives it only 0.5 to 0.6 unit.
-The residual limit of 0.8 LSB sits above quantization (a healthy part with delta = 128.5 gives
-differences alternating between 128 and 129, 0.5 LSB rms before any noise) plus the permitted
-comparator noise.
+when all others are, at a sum of 1032, which the trim ramp plus its offset (about 1000 units)
+never reaches; with comparator noise it toggles only after an earlier decision misread low, and
+least squares would give it about half a unit. The residual limit of 0.8 LSB sits above
+quantization (a healthy part with nominal weights and delta = 128.5 gives differences alternating
+between 128 and 129, 0.5 LSB rms before any noise) plus the permitted comparator noise. On the
+tests' records it accepts 0.30 LSB rms of comparator noise (the specification's 0.5 mV) at 0.49
+LSB of residual and refuses 1.0 LSB rms at 1.05.
 
-Tests it comes with: synthetic weights recovered; a flipped offset sign refused; a truncated
-record refused; no injection and half injection refused; a healthy record with delta = 128.5
-and the budgeted noise accepted with twelve words.
+## Output
+
+WORDS, text, LF line ends: a first comment line
+`# generated by trim/odc_trim.tcl from RECORD: twelve Q10.4 weight words (16 * w), decision 0
+(the 480 group) first; do not edit` (one line), a second comment line with delta, the residual
+and the pairs used, then twelve lines of one unsigned decimal integer each, decision 0 first:
+word k goes to W[14k+13:14k].
+
+stdout: the pair counts (total, dropped as saturated, used), the ramp levels used, the pairs in
+which each decision differs, the first pass's weights, the number of half-bin passes,
+`delta = X LSB`, `residual_rms = X LSB`, each fitted weight with its nominal, error and word, and
+the words written.
+
+## Tests
+
+    python3 trim/tests/run_tests.py
+
+trim/tests/gen_records.py models an ideal differential sub-binary SAR in units (1 unit = 1.68 mV
+of differential input): trial k takes the part's real w_k off the residue and keeps it while the
+residue plus the comparator's noise (gaussian, drawn for each decision) is >= 0; the sampled
+state puts 0 V at the sum of the true 480, 22, 12 and 2 groups; each held sample of a slow linear
+ramp (4000 samples over +-0.7 V, about +-417 units) is converted with +inj and -inj units added.
+Seeds are fixed. The runner writes the records to build/trim_tests/ (not committed), runs the
+script on each (a stale words file is put in place first: a refusal must remove it), prints one
+line a case, `pass` or `MISS` with what was seen, and `failures = N`. It exits 2 when a case
+could not run (tclsh missing, the script faulted, or exit status 1 without a refusal message),
+else 0; the figure is the verdict. A refused case passes only if the rule expected is among the
+messages.
+
+| case | record | expected |
+|---|---|---|
+| weights | w_0..w_10 each within +-4 % of nominal (uniform draw, seed 1, scaled to 1031), w_11 = 1; delta 131.84 (+3 %); noise 0.19 LSB rms | words within 0.1 unit of the true weights, last word 16, delta within 0.1 |
+| transfer | case weights' words on a noiseless fine ramp over the whole range | the trim's added rms error about the best line (in quadrature) within the SNDR budget's trim residue, 0.1 LSB |
+| numpy_cross_check | case weights' record | the script's fitted weights within 1e-3 unit of the same fit written again with numpy |
+| flipped_sign | case weights' part, + and - injection swapped | refused: flipped offset sign |
+| truncated_mid_line, truncated_at_line, line_lost, short_pair, half_pair | case weights' record cut inside a line; cut at a line end; one data line removed; one pair with eleven decisions on its - side; one pair without its - conversion | refused: truncated or damaged |
+| no_injection | injection 0 | refused: too few pairs (decision 0) |
+| half_injection | injection +-32 | refused: delta outside 128 +- 15 % |
+| healthy_128_5 | nominal weights, delta 128.5, noise 0.19 LSB rms | accepted, words within 0.1 unit |
+| noise_at_limit | as healthy_128_5 with 0.30 LSB rms (0.5 mV) | accepted, words within 0.1 unit |
+| noiseless_nominal | nominal weights, delta 128.5, no noise | accepted, words within 0.1 unit, and the last decision differs in no pair (second review, case 2) |
+| noiseless_synthetic | weights within +-4 % (seed 2), delta 128, no noise | accepted, words within 0.1 unit |
+| saturated | case weights' part, ramp +-0.9 V (beyond the range), comparator offset +5 LSB | saturated pairs dropped, words within 0.1 unit |
+| word_out_of_range | the 72 group at 80 (+11 %), the 480 group at 472 | refused: word 3 outside +-10 % |
+| noisy | nominal weights, noise 1.0 LSB rms | refused: residual rms |
+| dead_group | the 22 group at weight 0 | refused: too few pairs (decision 5) |
+
+The sign-off bench trim_tests runs the same command (signoff/zeboc.toml), judged by the project
+row trim_tests (failures at most 0). The planted fault tests/faults/trim_drops_truncation_check.patch
+removes the end-line requirement; the tests must then fail.
+
+## Limits of the method
+
+- A record with no noise, exactly integer weights and a delta of exactly 128 is refused: decision
+  10 (weight 1) then takes the same value in both conversions of every pair (the two samples lie
+  exactly 128 units apart), so nothing in the record determines its weight. A real part has
+  comparator and sampling noise and weights off the integers; a model run used for the trim
+  should keep its noise on.
+- The residual limit does not hold the comparator to its noise limit: with nominal weights,
+  delta 128.5 and seed 7 (`gen_records.py --inj 64.25 64.25 --seed 7 --noise N`), the residual
+  was 0.649 LSB at 0.5 LSB rms of noise, 0.734 at 0.6 (accepted) and 0.813 at 0.7 (refused, word
+  10 at 18 refused too), against the specification's 0.5 mV (0.30 LSB). The comparator's noise
+  is held by its own rows (cmp_noise, cmp_noise_budget).
+
+## Runs
+
+Run in the project's work tree (commit: added when committed), trim files as in this folder:
+
+| command | result |
+|---|---|
+| `python3 trim/tests/run_tests.py` | failures = 0, all 19 cases pass; about 20 s |
+| `signoff sim signoff/zeboc.toml trim_tests` | trim_tests tt: failures=0; row trim_tests met, 0 (at most 0); about 22 s |
+| the project copied to /tmp, `patch -p1 < tests/faults/trim_drops_truncation_check.patch`, then the runner and `signoff sim signoff/zeboc.toml trim_tests` | failures = 1: truncated_at_line MISS (accepted with words); row trim_tests missed |
+
+Figures of those runs: case weights, largest word error -0.036 unit (decision 4), delta 131.834
+against 131.840, residual 0.419 LSB; transfer, 0.2873 LSB rms trimmed against 0.2850 with the
+true weights and 4.7575 with nominal words (0.037 LSB added); healthy_128_5, largest word error
++0.062 unit, residual 0.448 LSB; noiseless_nominal, residual 0.500 LSB, the last decision
+differing in no pair; saturated, 643 pairs dropped, largest word error -0.048 unit.
