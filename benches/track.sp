@@ -17,8 +17,11 @@
 * (signoff sim, tt, ss_cold, ss_hot each 2.0 min).
 *
 * Written to the run folder (track.dat, one time column): both top plates, both ideal source
-* nodes, TRK and TRKB. benches/track_post.py reads it and prints step_err_lsb,
-* sampler_sfdr_db, hold_drift_lsb and the measured lsb_mv.
+* nodes, TRK and TRKB; and (stress.dat) every node of the P-side switch XSWP, its ports and its
+* inner nodes. benches/track_post.py reads them and prints step_err_lsb, sampler_sfdr_db,
+* sampler_hd2_dbc, sampler_hd3_dbc, hold_drift_lsb, the measured lsb_mv, and tg_stress_v: the
+* largest voltage across any two terminals of any MOS device of zeboc_tg over the whole run
+* (design review R4).
 
 .include cells/zeboc_core.spice
 
@@ -68,11 +71,14 @@ XCORE VINP VINN VREFP VREFN VDD 0 TRK CMPCK X11 X10 X9 X8 X7 X6 X5 X4 X3 X2 X1 X
 
 .control
 set num_threads=1
-save v(xcore.topp) v(xcore.topn) v(sp) v(sn) v(trk) v(xcore.trkb)
+save v(xcore.topp) v(xcore.topn) v(sp) v(sn) v(trk) v(xcore.trkb) v(vinp) v(vdd)
+save v(xcore.xswp.g) v(xcore.xswp.ct) v(xcore.xswp.cb) v(xcore.xswp.np) v(xcore.xswp.mid)
+save v(xcore.xswp.pw) v(xcore.xswp.nw) v(xcore.xswp.td)
 tran 0.1n 67u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata track.dat v(xcore.topp) v(xcore.topn) v(sp) v(sn) v(trk) v(xcore.trkb)
+wrdata stress.dat v(vinp) v(xcore.topp) v(trk) v(xcore.trkb) v(vdd) v(xcore.xswp.g) v(xcore.xswp.ct) v(xcore.xswp.cb) v(xcore.xswp.np) v(xcore.xswp.mid) v(xcore.xswp.pw) v(xcore.xswp.nw) v(xcore.xswp.td)
 .endc
 
 .end

@@ -11,9 +11,19 @@ at 218.75 ns; TRKB has risen and both devices are off by then).
                    other bin, DC excluded.
   hold_drift_lsb   the same conversions: largest |held difference(t) - held difference at the
                    read point| for t from the read point to 950 ns (cycle 15, last decision).
+  sampler_hd2_dbc, sampler_hd3_dbc
+                   the second and third harmonics of the same DFT against the fundamental, in
+                   dBc (bins 2*31 and 3*31 folded into 64 samples: 2 and 29). The model takes
+                   them (design review R3).
   lsb_mv           the measured code 2u.
+  tg_stress_v      from stress.dat: the largest voltage across any two terminals (drain, gate,
+                   source, body) of any MOS device of zeboc_tg (the P-side switch XSWP) over the
+                   whole run, with the device and terminals that set it (design review R4). The
+                   devices and their nodes are read from the cell's netlist, cells/zeboc_tg.spice;
+                   a node that the deck did not save fails the bench.
 """
 import os
+import re
 import sys
 
 import numpy as np
@@ -72,6 +82,8 @@ def main():
     sfdr = 20 * np.log10(spectrum[CYCLES] / spectrum[spur_bin])
     amplitude = 2 * spectrum[CYCLES] / N_SINE
 
+    hd = {h: 20 * np.log10(spectrum[fold(h * CYCLES)] / spectrum[CYCLES]) for h in (2, 3)}
+
     print(f"lsb_mv = {two_u * 1e3:.5f}")
     print(f"step_err_lsb = {step_err:.4f}")
     print(f"step_settled_lsb = {settled:.4f}")
@@ -79,6 +91,63 @@ def main():
     print(f"sampler_spur_bin = {spur_bin}")
     print(f"sampler_amplitude_v = {amplitude:.5f}")
     print(f"hold_drift_lsb = {drift / two_u:.4f}")
+    print(f"sampler_hd2_dbc = {hd[2]:.2f}")
+    print(f"sampler_hd3_dbc = {hd[3]:.2f}")
+    stress(folder)
+
+
+def fold(k):
+    """DFT bin of frequency bin k after sampling N_SINE points (aliased into 0..N/2)."""
+    k %= N_SINE
+    return min(k, N_SINE - k)
+
+
+# Ports of zeboc_tg and the nodes the track bench connects them to (XSWP, the P side).
+PORT_NODES = {"in": "v(vinp)", "out": "v(xcore.topp)", "trk": "v(trk)",
+              "trkb": "v(xcore.trkb)", "vdd": "v(vdd)", "vss": None}
+
+
+def stress(folder):
+    """Largest voltage across any two terminals of any MOS device of zeboc_tg (R4)."""
+    cell = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                        "cells", "zeboc_tg.spice")
+    devices = []
+    for line in open(cell):
+        fields = line.split()
+        if fields and fields[0].upper().startswith("XM") and len(fields) > 5:
+            if not re.match(r"sky130_fd_pr__[np]fet", fields[5]):
+                fail(f"unexpected model in {cell}: {line.strip()}")
+            devices.append((fields[0], [f.lower() for f in fields[1:5]]))
+    if not devices:
+        fail(f"no MOS device found in {cell}")
+    path = os.path.join(folder, "stress.dat")
+    if not os.path.exists(path):
+        fail(f"{path} is missing: the deck did not write the switch's nodes")
+    with open(path) as stream:
+        names = [n.lower() for n in stream.readline().split()]
+    data = np.loadtxt(path, skiprows=1)
+    column = {name: data[:, i] for i, name in enumerate(names)}
+    zero = np.zeros(len(data))
+
+    def wave(node):
+        key = PORT_NODES.get(node, f"v(xcore.xswp.{node})")
+        if key is None:
+            return zero
+        if key not in column:
+            fail(f"stress.dat has no column {key} for node {node} of zeboc_tg")
+        return column[key]
+
+    worst = (0.0, "", "")
+    terms = "dgsb"
+    for name, nodes in devices:
+        waves = [wave(n) for n in nodes]
+        for i in range(4):
+            for j in range(i + 1, 4):
+                v = float(np.max(np.abs(waves[i] - waves[j])))
+                if v > worst[0]:
+                    worst = (v, name, terms[i] + terms[j])
+    print(f"# largest voltage across two terminals: {worst[0]:.3f} V, {worst[1]} ({worst[2]})")
+    print(f"tg_stress_v = {worst[0]:.3f}")
 
 
 if __name__ == "__main__":

@@ -17,13 +17,17 @@ threshold cannot be undone by the later ones, so the code errs near the threshol
 it: the ramp and wake benches hold their inputs still, the model takes its hold step from DC
 levels, and the track bench read its held values at one fixed time.
 
-What the project does: zeboc_core carries two always-off copies of the sampling switch, cross-
-coupled (VINP to TOPN, VINN to TOPP), so the same coupling lands on both top plates and cancels
-in their difference. The track bench keeps the 490 kHz input moving through the hold and prints
-hold_drift_lsb, the largest change of the held difference from just after TRK falls to the last
-decision; the project's row hold_drift holds it to 0.25 LSB at every corner. The run without the
-copies is recorded in doc/failures.md. A copy must not take its PMOS well from the far input: its
-drain then sits a full differential input away from its well (doc/failures.md).
+What the project built and measured: the sampling switch zeboc_tg switches both of its wells,
+on the input while tracking and on the rails while holding, so the held top plate no longer
+meets the moving input through a well junction. The two always-off cross-coupled switch copies
+that this case suggested (VINP to TOPN, VINN to TOPP) were built, measured and removed: with the
+wells switched they changed the drift by nothing measurable and added 10 fF to each top plate;
+with the PMOS well on the input they made it worse (1.94 LSB without copies, 8.47 LSB with them),
+because a copy's drain then sits a whole differential input away from its well and the junction
+forward-biases ("Design failures", notes 3, 5 and 6). zeboc_core has no copies. The track bench keeps the
+490 kHz input moving through the hold and prints hold_drift_lsb, the largest change of the held
+difference from just after TRK falls to the last decision; the project's row hold_drift holds it
+to 0.25 LSB at every corner.
 
 Case 2: the trim script's refusal rules reject healthy parts
 ------------------------------------------------------------
@@ -38,8 +42,8 @@ squares then gives it about half a unit, which the +-10 % word rule refuses. Sep
 part with a delta of 128.5 gives pair differences alternating between 128 and 129, a residual of
 0.5 LSB rms before any noise, which the 0.5 LSB residual rule refuses.
 
-What the project does: the trim script is not built yet. Its description (trim/README.md) fixes
-the last word at its nominal value and exempts it from the pair-count and +-10 % rules, and sets
-the residual limit at 0.8 LSB, above quantization plus the permitted comparator noise. Its test
-list includes a healthy record with delta = 128.5 and the budgeted noise, which must get twelve
-words. The case stands on signoff/pending until the script and its tests exist.
+What the project does: the trim script (trim/odc_trim.tcl) fixes the last word at its nominal
+value and exempts it from the pair-count and +-10 % rules, and sets the residual limit at 0.8
+LSB, above quantization plus the permitted comparator noise. Its tests (bench trim_tests, row
+trim_tests) include a healthy record with delta = 128.5 and the budgeted 0.19 LSB of comparator
+noise, which gets twelve words.

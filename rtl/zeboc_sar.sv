@@ -21,14 +21,17 @@
 // Size (review F11): the decision record and the output registers load once a conversion and sit
 // on clock gates of their own (downstream of the main gate) instead of hold multiplexers.
 //
-// Power-down (review F7, F11): PD asynchronously clears the two flops of the reset synchroniser
-// (active-low output rst_n), which is the asynchronous reset of every other flop and the enable of
-// the clock gate. So PD puts everything in the track state at once (TRK high, CMPCK low, X
-// sampled, VALID and POL low), and only the synchroniser and the gate see CLK while PD is high.
-// After PD falls, the synchroniser releases the reset and enables the gate on the second rising
-// CLK edge; the gate passes its first whole pulse one edge later, which starts cycle 1 of the
-// first conversion (the reset state is cycle 0, tracking). The first VALID rises on the 19th
-// rising CLK edge after PD falls (18 to 19 cycles, about 1.2 us).
+// Power-down (review F7, F11, R5): PD asynchronously clears the two flops of the reset
+// synchroniser (active-low output rst_n), which is the asynchronous reset of every other flop and
+// the enable of the clock gate. So PD puts everything in the reset state at once (cycle 0, CMPCK
+// low, X sampled, VALID and POL low) with the sampling switches OFF (TRK low): a long power-down
+// neither droops a bootstrapped switch gate nor loads the input, and the switches' bootstrap
+// capacitors stay charged (they charge while TRK is low). Only the synchroniser and the gate see
+// CLK while PD is high. After PD falls, the synchroniser releases the reset, enables the gate
+// and raises TRK on the second rising CLK edge: release starts the first track phase (cycle 0,
+// 3.5 cycles as always). The gate passes its first whole pulse one edge later, which starts
+// cycle 1. The first VALID rises on the 19th rising CLK edge after PD falls (18 to 19 cycles,
+// about 1.2 us).
 //
 // TRIM = 1 (offset double conversion, 32 cycles a sample) is NOT built yet: TRIM is ignored and
 // the logic runs normal mode (XA = 1, XB = 0, POL = 0) whatever its value.
@@ -180,7 +183,8 @@ module zeboc_sar (
 
   // No glitch: cmp_on changes a clock-to-Q after the rising edge, trk_end after the falling edge,
   // and ~gclk has already fallen when cmp_on changes.
-  assign TRK   = ~cmp_on & ~trk_end;  // rises on a rising edge, falls on a falling edge
+  // rst_n in TRK: off in power-down (R5); rst_n rises on a rising CLK edge like cmp_on falls.
+  assign TRK   = rst_n & ~cmp_on & ~trk_end;  // rises on a rising edge, falls on a falling edge
   assign CMPCK = cmp_on & ~gclk;      // high in the low half of each decision cycle
 
   // Normal mode only (trim sequencing not built).

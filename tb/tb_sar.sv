@@ -15,10 +15,12 @@
 //       with nominal, random +/-10 %, fully random, all-zero and all-ones words, and words placed
 //       on both clamp boundaries.
 //   F7  PD at random phases: from random injected states (every flop of the logic), mid
-//       conversion, in the VALID cycle, and as short pulses. During PD: TRK = 1, CMPCK = 0,
+//       conversion, in the VALID cycle, and as short pulses. During PD (R5): TRK = 0, CMPCK = 0,
 //       X = sampled, XA = 1, XB = 0, VALID = 0, POL = 0, D = DOUT = 0, and no rising edge on the
-//       gated clocks. After release: the first VALID on the 19th rising CLK edge (at most 21
-//       cycles after PD falls) with a correct code for the input changed during PD.
+//       gated clocks. After release: TRK stays 0 until the synchroniser releases the reset on
+//       the second rising edge, which starts the first track phase (R5); the first VALID on the
+//       19th rising CLK edge (at most 21 cycles after PD falls) with a correct code for the input
+//       changed during PD.
 //   Timing: X, D, DOUT and VALID change only at rising CLK edges; TRK rises at a rising edge and
 //       falls at the falling edge in cycle 3; CMPCK rises at the falling edge and falls at the
 //       next rising edge of cycles 4..15 (width T/2); VALID lasts one cycle, in cycle 1; D and
@@ -156,7 +158,7 @@ module tb_sar;
   endtask
 
   task automatic check_pd_state(input string where);
-    chk(TRK === 1'b1, {where, ": TRK not 1 in PD"});
+    chk(TRK === 1'b0, {where, ": TRK not 0 in PD (switches off, R5)"});
     chk(CMPCK === 1'b0, {where, ": CMPCK not 0 in PD"});
     chk(X === SAMPLED, $sformatf("%s: X = %b, not the sampled state in PD", where, X));
     chk(VALID === 1'b0, {where, ": VALID not 0 in PD"});
@@ -174,7 +176,12 @@ module tb_sar;
     #1;
     if (synced && PD === 1'b0) begin
       check_static("rise");
-      if (bc <= 3) begin
+      if (bc == 0 && edges_since_pd < 2) begin
+        chk(TRK === 1'b0, $sformatf("edge %0d after PD fell: TRK not 0 before the synchroniser's release",
+                                    edges_since_pd));
+        chk(CMPCK === 1'b0, "before the release: CMPCK not 0");
+        chk(X === SAMPLED, $sformatf("before the release: X = %b, not the sampled state", X));
+      end else if (bc <= 3) begin
         chk(TRK === 1'b1, $sformatf("cycle %0d first half: TRK not 1", bc));
         chk(CMPCK === 1'b0, $sformatf("cycle %0d first half: CMPCK not 0", bc));
         chk(X === SAMPLED, $sformatf("cycle %0d: X = %b, not the sampled state", bc, X));
@@ -221,7 +228,9 @@ module tb_sar;
   always @(negedge CLK) begin
     #1;
     if (synced && PD === 1'b0) begin
-      if (bc <= 2) begin
+      if (bc == 0 && edges_since_pd < 2) begin
+        chk(TRK === 1'b0, "before the synchroniser's release: TRK not 0");
+      end else if (bc <= 2) begin
         chk(TRK === 1'b1, $sformatf("cycle %0d second half: TRK not 1", bc));
         chk(CMPCK === 1'b0, $sformatf("cycle %0d second half: CMPCK not 0", bc));
         chk(X === SAMPLED, $sformatf("cycle %0d: X = %b, not the sampled state", bc, X));

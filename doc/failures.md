@@ -44,7 +44,7 @@ One note a failure met while building ZEBOC: symptom, cause, fix. Newest last.
 - Fix: pre-driver length 0.3 um: 0.43 uA at ff_hot; dac_settle at ss_cold unchanged at
   6.025 ns (its tail is set by the output stage, not by the pre-driver).
 
-## 5. Sampling switch: dead band and distortion at the slow corners (row sampler_sfdr, open)
+## 5. Sampling switch: dead band and distortion at the slow corners (row sampler_sfdr; met since note 9)
 Three recorded attempts on the brief's transmission gate (nfet_01v8_lvt with pfet_01v8); the row
 stays open with its best figure. Runs: `signoff sim signoff/zeboc.toml track --corner C`.
 - Attempt 1, a plain gate 10/0.15 with 10/0.15, NMOS body on VSS and PMOS well on IN.
@@ -105,3 +105,73 @@ the README.
   decision record and the outputs, an accumulator preloaded with -56 so that DOUT is a clamp of
   its bits: 358 cells (tb/synth_check.sh). That is still over 350, and the kit's ff tables put
   its leakage near 2.2 uA: the pd_current row waits for the gate netlist with that in view.
+
+## 9. Sampling switch: the dead band of the plain gate (row sampler_sfdr, now met)
+- Symptom: sampler SFDR 49.3 dB at ss_cold and 64.0 dB at ss_hot with the plain gate (note 5).
+- Cause: Vtn + |Vtp| near VDD at 1.62 V, ss: the NMOS gate at VDD leaves a high-resistance band
+  near 1.0 V.
+- Fix: the NMOS gate is bootstrapped (architecture, section 2; design review R3): a capacitor
+  (cap_mim_m3_1, 10 x 10 um) charged to VDD in hold lifts G to IN + 0.85 VDD in track. The first
+  cut of the bootstrap, on the schematic array (`signoff sim signoff/zeboc.toml track --corner C`
+  on a scratch copy of the tree): 82.8 dB at tt, 86.7 dB at ss_cold, 87.2 dB at ss_hot, 80.4 dB
+  at ff_hot; the switch as committed is in the README's table.
+
+## 10. Bootstrapped switch: device stress above VDD (row tg_stress, open)
+The design review asks that no device of the switch see more than VDD across any two terminals
+(R4); the project row is 2.0 V at ff_hot (VDD 1.98 V). Three recorded attempts; the row stays
+open with its best figure. Runs: the track bench (`signoff sim signoff/zeboc.toml track --corner C`
+on the tree of the commit that adds this note), and for the variants a 5 us scratch cut of it
+(six conversions at +-0.8 V and 0 V, the same devices, 20 s a run) at ff_hot.
+- Attempt 1, the first bootstrap (G pulled to VSS through a cascode MG2 on VDD, MB1 on TRKB,
+  MB3 2 um). Symptom: 2.16 V at ff_hot (2.10 V at tt). Causes: the cascode's source MID floated
+  from VSS at track start (2.1 V across MG2); PW was pulled to VSS while G was still high at hold
+  entry (2.3 to 2.5 V gate to body on MN once MG1 was made weak); the capacitor's bottom plate
+  CB, free for a moment at track start, was pushed to -0.2 V by the charge G takes (NP follows
+  it: 2.15 V across MB7).
+- Attempt 2: MGP holds MID at VDD in track; MG2 twice MG1's width so MID follows G down; PW to IN
+  through MPWTN gated by G, so PW leaves IN only after G falls. Symptom: 2.09 to 2.21 V, now at
+  track start (MB6, MB7) and from the wells' kicks at hold entry (NW over VDD through MP's gate,
+  PW under VSS through MN's). A parasitic p-well diode model to damp PW stopped ngspice
+  ("timestep too small") and was dropped.
+- Attempt 3: CB held at VSS until G has risen (MB1 on TD, TRK inverted and delayed about 1 ns by
+  MDN/MDP with the MOS capacitor MDC; an unloaded L = 1 um inverter overshot its rails by
+  0.44 V), MB3 0.84 um (G rises in about 1 ns, so MB1 can hold CB), MB6 1 um, MPWL on TD, MWH
+  4 um. Result: 2.059 V at ff_hot (MB7, NP about 80 mV under VSS at a track start), 1.93 V at tt,
+  1.99 V at ss_cold, 1.95 V at ss_hot; SFDR 85.6 to 88.7 dB at all four corners.
+- Analysis: what is left is the edges' coupling into nodes tied to a rail, 20 to 80 mV beyond it
+  for a fraction of a nanosecond at the fastest corner; the boosted node itself reaches a rail only
+  through the cascode. The 2.0 V row at VDD = 1.98 V leaves 20 mV for every such transient.
+  The row stays open with 2.059 V.
+- Seen on the way: the full-scale step's held error rose from 0.001 to up to 0.17 LSB at ff_hot
+  with the first bootstrap (0.094 LSB with attempt 3, limit 0.25). The track settles within
+  microvolts; the error is a difference between the P and N sides' hold steps that depends on the
+  previous sample (0.012 LSB when the previous sample was the same). Not traced further.
+
+## 11. Trim script: plain least squares is biased by quantization
+- Symptom: on a record of a +-0.9 V ramp (saturated pairs dropped), the word of decision 8 came
+  out 0.110 unit low against the 0.1 unit the trim tests allow; over 40 synthetic parts with
+  +-4 % weights (a scratch sweep of the same equations) the worst error was 0.105 unit with
+  0.19 LSB of noise and 0.154 without.
+- Cause: each pair's quantization error is correlated with its low decisions; the sum rule then
+  turns the small weights' low bias into a gain of about 2e-4 on the large ones.
+- Fix: after the plain fit, each code stands for its bin [D, U) of sampled values, whose mean is
+  D + s/2: the fitted equation becomes sum_k e_k w_k + (s+ - s-)/2 = delta, in 2 to 5 passes
+  (the same sweep: 0.078 unit with noise, 0.136 without). Treating the bin term as a fixed right-
+  hand side settled too slowly; fitting it as extra unknowns was noisier. The architecture's
+  section 5 gives the plain equation; the refinement keeps its sum, fixed last word and every
+  refusal rule.
+- Also found: a record with no noise, exactly integer weights and delta exactly 128 is refused
+  (decision 10 then never differs between the two conversions); a model run used for trim keeps
+  its noise on. The 0.8 LSB residual limit is reached between 0.6 and 0.7 LSB rms of comparator
+  noise, about twice the specification's 0.5 mV: the comparator noise rows are the real guard.
+
+## 12. Weights bench: settling guard and integration
+- Symptom: the bench's own settling guard failed at tt (0.0123 units on the 480 level against an
+  absolute 0.01), then at 132 ppm on a return level that had moved 0.22 uV.
+- Cause: with CMPCK low the comparator's tail node floats and charges slowly through the input
+  pair (about 25 ppm of a step); a guard relative to the distance from the sampled level makes
+  levels near it look unsettled.
+- Fix: each level must move less than 1000 ppm of the step it feeds (at least one code) between
+  its last two 20 ns windows; 19 to 39 ppm is seen.
+- Also: at a 2 ns maximum step the trapezoidal rule rang at 20 uV peak to peak on held levels;
+  the deck uses gear integration (weights unchanged within 0.0003 unit).

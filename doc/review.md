@@ -1,8 +1,9 @@
 # Review table
 
-Each finding of the design review of the plan (F1 to F12, "ZEBOC design review of the plan") and
-each case of the second review of the plan ("Cases from a second review of the plan", cases 1 and
-2; doc/design_review.rst) with the test or run that shows it and its status. "Built" means the
+Each finding of the design review of the plan (F1 to F12, "ZEBOC design review of the plan"), each
+case of the second review of the plan ("Cases from a second review of the plan", cases 1 and 2;
+"Second review of the plan: cases that held") and each finding of the review of the first cut
+(R3 to R6, "Review of the first cut") with the test or run that shows it and its status. "Built" means the
 test or run exists and runs in `make test`; a figure it gives is in the README's table with its
 run. "Pending" means the part that brings the test is not built yet; its row is in
 signoff/pending.
@@ -14,12 +15,16 @@ signoff/pending.
 | F3 | first trial not defined against the sampled state | sar_tb (DAC word sequence over every decision path, targets at all thresholds of decisions 1 to 5); adc_ramp levels | built: sar_tb and adc_ramp run in `make test` |
 | F4 | output formula ignored Q10.4; all-ones words could wrap | sar_tb: DOUT against a reference sum with nominal, +-10 %, random, all-zero and all-ones words | built |
 | F5 | one code is 2u, not FS/1024; range moves with cap corners | row range_ok (adc_ramp converts +-0.8 V unsaturated at every corner); adc_ramp prints lsb_mv; model DNL ramp | built for range_ok; the DNL part waits for the model (pending) |
-| F6 | transmission-gate dead band and Ron variation at ss_cold | track bench: rows step_err (0.25 LSB) and sampler_sfdr (72 dB) at tt, ss_cold, ss_hot | built |
+| F6 | transmission-gate dead band and Ron variation at ss_cold | track bench: rows step_err (0.25 LSB) and sampler_sfdr (72 dB) at all four corners | built; met since the bootstrapped gate (R3) |
 | F7 | power-down not a defined reset; runt clock | wake bench (PD mid-conversion, PD in the VALID cycle, input changed in PD, releases at odd phases); sar_tb from random initial states | built |
 | F8 | plain pfet pull-up near threshold at ss_cold | dac_settle at ss_cold and ss_hot, every group, both directions | built (on the schematic; the extracted array is pending) |
-| F9 | trim script refused too little | trim tests: synthetic weights, flipped sign, truncated record, no and half injection; adc_ramp's ODC levels against the model's delta | pending: trim script and ODC mode not built |
+| F9 | trim script refused too little | trim tests (bench trim_tests, row trim_tests, 19 cases: synthetic weights, flipped sign, truncated record, no and half injection, and more); a planted fault drops the truncation check; adc_ramp's ODC levels against the model's delta | built for the script; the ODC levels wait for the trim mode and the model (pending) |
 | F10 | SNDR budget open at hot corners | row cmp_noise_budget (0.3 mV at tt, ss_hot, ff_hot); the model bench prints the noise it uses | built for the comparator; the model part is pending |
 | F11 | logic size cap left no power-down margin | row pd_current with the logic's gate netlist; the flow prints the cell count | pending: the gate netlist and flow are not built; the pd bench prints the analog part (ipd_analog_ua); the synthesis check prints the cell count and a leakage estimate from the kit's tables |
 | F12 | CI run time near its limit | .ci/run prints each bench's wall time (tools/timed.py); each bench states its simulated length in its header | built |
-| R1 | input movement during hold couples into the top plates (second review, case 1) | always-off cross-coupled switch copies in zeboc_core; row hold_drift (track bench, 490 kHz input moving through the hold, 0.25 LSB at every corner) | built |
-| R2 | trim refusal rules reject healthy parts (second review, case 2) | the rule is in the trim script's description (trim/README.md); its tests come with the script | pending: trim script not built |
+| R1 | input movement during hold couples into the top plates (second review, case 1) | switched wells in zeboc_tg (on the input in track, on the rails in hold); the cross-coupled always-off copies were built, measured and removed ("Design failures", note 6); row hold_drift (track bench, 490 kHz input moving through the hold, 0.25 LSB at every corner) | built |
+| R2 | trim refusal rules reject healthy parts (second review, case 2) | the trim script fixes the last word and exempts it, residual limit 0.8 LSB; trim test "delta = 128.5 with 0.19 LSB noise" gets twelve words | built |
+| R3 | plain gate cannot sample 490 kHz at ss_cold; the SNDR row would not see it | bootstrapped NMOS gate in zeboc_tg; rows sampler_sfdr (72 dB), step_err, hold_drift at all four corners; the track bench prints HD2 and HD3 for the model | built and met; the model's use of the harmonics waits for the model (pending) |
+| R4 | a device on the boosted node can see more than VDD | track bench prints tg_stress_v, the largest voltage across two terminals of any MOS device of zeboc_tg over its run; project row tg_stress, 2.0 V at ff_hot | built; open at 2.059 V after three recorded attempts ("Design failures", note 10; signoff/pending) |
+| R5 | power-down held TRK high: a bootstrapped gate droops, a weak first sample | zeboc_sar holds TRK low in power-down and release starts the track phase; sar_tb checks TRK = 0 in power-down and until the synchroniser's release (planted fault trk_on_in_pd); bench wake_long (100 us power-down, clock held, row wake_long 3 LSB at ss_cold and ff_hot) | built |
+| R6 | review table and case notes describe switch copies that were removed | this table's R1 line and "Second review of the plan: cases that held", case 1, now say what was built and measured | fixed; to be read once more at the next review |
