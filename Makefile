@@ -1,10 +1,11 @@
 # ZEBOC: make ramp (the main job: the 8-level ramp at typical, on transistors) and make test
-# (what CI runs: netlists rebuilt, the logic bench, the whole sign-off run and the open list).
+# (what CI runs: netlists and the array's layout rebuilt, the array's sign-off run, the whole
+# converter's sign-off run with the logic bench among its benches, and the open list).
 SHELL := /bin/bash
 LEAVES := zeboc_tg zeboc_cdac zeboc_drv zeboc_cmp
 BUILT  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists built-netlists sar_tb synth ramp test plots clean
+.PHONY: all netlists built-netlists layout sar_tb synth ramp test plots clean
 
 all: ramp
 
@@ -17,6 +18,18 @@ build/netlists/%.spice: cells/%.sch cells/netlist.sh
 netlists: built-netlists
 	for c in $(LEAVES); do cp build/netlists/$$c.spice cells/$$c.spice; done
 
+# The capacitor array's layout, drawn by Magic from layout/zeboc_cdac.tcl into build/layout (GDS;
+# never committed). signoff/cdac.toml checks it (DRC, LVS, extraction) and zeboc.toml simulates
+# the extracted array.
+layout: build/layout/zeboc_cdac.gds
+build/layout/zeboc_cdac.gds: layout/zeboc_cdac.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile "$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+	  layout/zeboc_cdac.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@:"; grep -i -A3 error build/layout/magic.log | head -40; exit 1; }
+	@grep '^zeboc_cdac:' build/layout/magic.log
+
 # Logic bench: prints `failures = N` (also run by signoff as the bench sar_tb).
 sar_tb:
 	sh tb/run_sar_tb.sh
@@ -27,14 +40,19 @@ synth:
 
 # The main job: the whole converter on transistors converts the 8-level ramp and +-0.8 V at
 # typical; prints each level's code and the figures.
-ramp: built-netlists
+ramp: built-netlists layout
 	signoff sim signoff/zeboc.toml adc_ramp --corner tt --samples 0
 	@grep '^# level' build/signoff/zeboc.sim.adc_ramp/spec/adc_ramp/tt/command.log
 
-test: built-netlists
-	python3 tools/timed.py signoff run signoff/zeboc.toml
-	@echo "== open items (signoff/pending) =="
-	@cat signoff/pending
+# Two sign-off runs: the drawn array alone (DRC, LVS, extraction, its wiring row), then the
+# whole converter. Both run whatever the first gives; make fails if either fails.
+test: built-netlists layout
+	@rc=0; \
+	signoff run signoff/cdac.toml || rc=1; \
+	python3 tools/timed.py signoff run signoff/zeboc.toml || rc=1; \
+	echo "== open items (signoff/pending) =="; \
+	cat signoff/pending; \
+	exit $$rc
 
 clean:
 	rm -rf build

@@ -4,7 +4,13 @@ one conversion a level, each after the input has settled. Input common mode 0.9 
 through 50 ohm.
 
 Simulated: power-down for 100 ns, release, one warm-up conversion at 0 V, then the 10 levels:
-about 12.2 us of transient in one ngspice run (one thread).
+about 12.2 us of transient in one ngspice run (one thread), maximum time step T_MAX = 0.5 ns.
+Before and after (signoff sim signoff/zeboc.toml adc_ramp --corner tt --samples 0 -j 1, extracted
+array, on the tree of the commit that sets it, the machine shared with other runs):
+  0.1 ns: 13.4 CPU-minutes; 0.5 ns: 4.3 CPU-minutes. The codes agree at 8 of the 11 levels and
+  differ by one code at 0 V and +-0.1 V, which lie within a fraction of a code of a threshold
+  (offset -0.5 code): inl_untrimmed_lsb 0.571 at 0.1 ns, 0.429 at 0.5 ns. A DC level does not
+  care where its sample instant falls, which moves by up to 0.4 ns at 0.5 ns; a sine would.
 
 Trim words: nominal (16 * w) until the model and the trim script exist; so this bench prints
 inl_untrimmed_lsb (the project's row `convert`) and not yet inl_lsb or model_err_lsb.
@@ -26,6 +32,7 @@ RAMP = [-0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7]
 LEVELS = [0.0, -0.8] + RAMP + [0.8]          # the first is the warm-up conversion
 T_PD = 100.3e-9                                # PD falls between the edges at 62.5 and 125 ns
 CM = 0.9
+T_MAX = 0.5e-9     # maximum time step (see the header)
 
 
 def main():
@@ -55,7 +62,7 @@ def main():
         ".control",
         "set num_threads=1",
         "save v(valid) v(trk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(xadc.cmpck) v(xadc.cmpp)",
-        f"tran 0.1n {t_stop:.4e} 0 0.1n",
+        f"tran 0.1n {t_stop:.4e} 0 {T_MAX:.1e}",
         # a few nodes for the datasheet's conversion plot (tools/plots.py)
         "set wr_singlescale",
         "set wr_vecnames",

@@ -147,12 +147,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 300 0 0 {name=CNB model=cap_mim_m3_1 W=1 
 C {devices/lab_pin.sym} 2080 270 0 0 {name=l154 lab=TOPN}
 C {devices/lab_pin.sym} 2080 330 0 0 {name=l155 lab=BNB}
 T {offset half B: 64 units, mirror of A} 2100 290 0 0 0.15 0.15 {}
-C {devices/capa.sym} 2400 600 0 0 {name=CWP m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 570 0 0 {name=l156 lab=TOPP}
-C {devices/lab_pin.sym} 2400 630 0 0 {name=l157 lab=VSS}
-C {devices/capa.sym} 2400 800 0 0 {name=CWN m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2400 770 0 0 {name=l158 lab=TOPN}
-C {devices/lab_pin.sym} 2400 830 0 0 {name=l159 lab=VSS}
-T {ESTIMATE, until the array is drawn: 40 fF of top-plate wiring and shield to VSS on each side (met4 trunk over ~1200 units). Replaced by the extracted array.} 2450 580 0 0 0.2 0.2 {}
+T {Top-plate wiring, the VSS shield and the dummy ring are in the layout only (layout/zeboc_cdac.tcl): their capacitance comes from the extracted array.} 2450 580 0 0 0.2 0.2 {}
 T {Per side 1032 + 128 units = 1160 Cu (3.07 pF tt). With switches, comparator and wiring Ct/Cu is about 1190 to 1230: one code 2u = 1.63 to 1.68 mV, range +-516 codes = +-0.84 to +-0.87 V (F5).} -400 -600 0 0 0.2 0.2 {}
 T {One instance per group with mult = units: the kit scales a group's mismatch by 1/sqrt(units). Dummy ring units (both plates on VSS) are in the layout only.} -400 -560 0 0 0.2 0.2 {}

@@ -52,13 +52,16 @@ XIB XB XNB VDD VSS zeboc_core_inv
 
 * --- bottom-plate drivers: P side fed the complements, N side the bits ------------------------
 *   group units:   480  256  136  72  40  22  12  6  4  2  1  1 | A 64  B 64
-*   m (16 Cu/unit): 30   16    9   5   3   1   1  1  1  1  1  1 |    4     4
+*   m (16 Cu/unit): 30   16    9   5   3   2   1  1  1  1  1  1 |    4     4
+* The 22-unit group gets two units, not round(22/16) = 1: on the drawn array its bottom-plate
+* wiring adds about 140 fF, and with one unit it settled in 17.0 ns at ss_cold (dac_settle on the
+* extracted array), over the architecture's 12 ns budget.
 XDP11 XN11 BP11 VREFP VREFN VDD VSS zeboc_drv m=30
 XDP10 XN10 BP10 VREFP VREFN VDD VSS zeboc_drv m=16
 XDP9 XN9 BP9 VREFP VREFN VDD VSS zeboc_drv m=9
 XDP8 XN8 BP8 VREFP VREFN VDD VSS zeboc_drv m=5
 XDP7 XN7 BP7 VREFP VREFN VDD VSS zeboc_drv m=3
-XDP6 XN6 BP6 VREFP VREFN VDD VSS zeboc_drv m=1
+XDP6 XN6 BP6 VREFP VREFN VDD VSS zeboc_drv m=2
 XDP5 XN5 BP5 VREFP VREFN VDD VSS zeboc_drv m=1
 XDP4 XN4 BP4 VREFP VREFN VDD VSS zeboc_drv m=1
 XDP3 XN3 BP3 VREFP VREFN VDD VSS zeboc_drv m=1
@@ -72,7 +75,7 @@ XDN10 X10 BN10 VREFP VREFN VDD VSS zeboc_drv m=16
 XDN9 X9 BN9 VREFP VREFN VDD VSS zeboc_drv m=9
 XDN8 X8 BN8 VREFP VREFN VDD VSS zeboc_drv m=5
 XDN7 X7 BN7 VREFP VREFN VDD VSS zeboc_drv m=3
-XDN6 X6 BN6 VREFP VREFN VDD VSS zeboc_drv m=1
+XDN6 X6 BN6 VREFP VREFN VDD VSS zeboc_drv m=2
 XDN5 X5 BN5 VREFP VREFN VDD VSS zeboc_drv m=1
 XDN4 X4 BN4 VREFP VREFN VDD VSS zeboc_drv m=1
 XDN3 X3 BN3 VREFP VREFN VDD VSS zeboc_drv m=1

@@ -1,11 +1,13 @@
 """Runs the sign-off command given on the command line, passes its output and exit code through,
-and then prints each bench's wall time (F12): for every run folder under
+and then prints the whole run's wall time and CPU time (user + system of every process it
+waited for, ngspice runs included), and each bench's wall time (F12): for every run folder under
 build/signoff/<config>/spec/<bench>/<corner or sample>/, the time from its first file to its
 last-written file. A bench with no run folder is printed as 'not run'.
 
 usage: python3 tools/timed.py signoff run signoff/zeboc.toml
 """
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -33,10 +35,13 @@ def main():
     start = time.time()
     rc = subprocess.call(cmd)
     total = time.time() - start
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
     if config:
         name = os.path.splitext(os.path.basename(config))[0]
         spec = os.path.join("build", "signoff", name, "spec")
-        print(f"== bench wall times (whole run {total / 60:.1f} min) ==")
+        print(f"== bench wall times (whole run {total / 60:.1f} min wall, {cpu / 60:.1f} CPU-min "
+              f"on {os.cpu_count()} cores) ==")
         for bench in bench_names(config):
             bdir = os.path.join(spec, bench)
             runs = sorted(os.listdir(bdir)) if os.path.isdir(bdir) else []

@@ -175,3 +175,40 @@ on the tree of the commit that adds this note), and for the variants a 5 us scra
   its last two 20 ns windows; 19 to 39 ppm is seen.
 - Also: at a 2 ns maximum step the trapezoidal rule rang at 20 uV peak to peak on held levels;
   the deck uses gear integration (weights unchanged within 0.0003 unit).
+
+## 13. Capacitor array layout, first cut: wiring in sight of the top plates
+Runs: `make layout` and `signoff run signoff/cdac.toml` (DRC, LVS, extraction, row wiring_err:
+each group's weight error from wiring, limit 0.05 unit, F10) on each version of the script.
+- Slots in the VSS sheet exposed the tracks. Symptom: weight errors of -0.60 unit (480 group) and
+  +0.16 (136). Cause: each stub's slot in the met2 sheet left the met1 tracks passing under it in
+  sight of the row's met4 strip, so coupling grew with rows and track length, not units. Fix:
+  bottom plates extended 1.10 um above and below the capm to cover the unit's own tracks; row
+  pitch 3.50 um (3.44 um broke met3.2 between rows).
+- Buses in sight of the spines. Symptom: 0.085 unit left on the 480 group. Cause: tracks between
+  the sheet's edge and the buses, and the buses, saw the met4 spines' fringe. Fix: the sheet
+  carried out to the buses and a met3 VSS shield over them.
+- Row ends, boundary rows and via landings. Symptoms: -0.15 unit (every row end in the 480
+  group: end units carry +110, -24 or +124 aF), -0.09 unit on A (rows next to the ring carry
+  about 9 aF less a unit), +0.055 unit on the 480 group (a via1 landing on an inner track couples
+  0.6 aF to the top plate). Fixes: end pairs shared among the groups in proportion; the
+  outermost row pair holds the six large groups in proportion; the first groups swap track
+  positions every four rows. Result: at most 0.016 unit (ff_hot).
+- Bottom-plate wiring slowed settling. Symptom: dac_settle 21.5 ns at ss_cold. Cause: each row a
+  group occupies costs it a full-length track (about 0.25 fF/um); the 136 group had 1.0 pF of
+  wiring on 360 fF of MIM. Fix: the mid groups concentrated in fewer rows (16.8 ns), and the
+  22-unit group given two driver units in zeboc_core (13.3 ns in a scratch copy).
+- Tool traps met: Magic exits 0 on a script error and writes no GDS (the make rule checks the
+  file); in ngspice, `alter @v$g[acmag]` inside a foreach did nothing (`$g[` reads as a list
+  index: `alter v$g ac = 1` works), and `let` vectors are lost across `ac` runs.
+
+## 14. The drawn array cut the input range below +-0.8 V (row range_ok)
+- Symptom: on the extracted first-cut array one code is 1.564 mV at tt (1.68 mV on the schematic
+  with a 40 fF wiring estimate); +-0.8 V converts to D = 4 and 1027, DOUT 0 and 1023: saturated,
+  range_ok = 0 (`signoff sim signoff/zeboc.toml adc_ramp --corner tt --samples 0 -j 1` on the
+  tree of the commit that adds this note). The weights bench gives Ct/Cu 1278.7 at tt and
+  1313.7 at ff_hot for the whole core (1185 with the estimate).
+- Cause: about 236 fF of top-plate capacitance that carries no weight: TOPP-TOPN 86 fF (which
+  counts twice for a differential signal), TOPP-VSS 113 fF, substrate 10 fF; rows alternate
+  P N N P, so half of all row boundaries put a P top-plate strip beside an N one. Grounded met4
+  lines between them did not help (each couples 162 fF to ground instead).
+- Fix: in progress: the next version of the floorplan keeps P and N rows in blocks.

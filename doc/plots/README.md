@@ -12,3 +12,6 @@ named in the README's results table.
   at ss_cold (dac_settle, schematic array), against +-0.25 LSB.
 - sampler_spectrum.png: spectrum of the 64 held top-plate differences of a -1 dBFS sine
   (track) at tt and ss_cold.
+- layout_cdac.png: the capacitor array zeboc_cdac as `make layout` draws it, by
+  layout/plot_cdac.py (not by tools/plots.py): the placement of every unit by side and group, and
+  the layout's lower-left corner rendered by KLayout.
