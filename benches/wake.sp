@@ -1,5 +1,9 @@
 * wake: power-down release to the first valid code (F7), whole converter on transistors with
-* the logic in d_cosim. Simulated: 9.9 us in one run.
+* the logic in d_cosim. Simulated: 9.9 us in one run, maximum time step 0.5 ns. Before and after
+* (signoff sim signoff/zeboc.toml wake --corner ss_cold --samples 0 -j 1, extracted array, tree of
+* the commit that sets it): 0.1 ns took 14.7 CPU-minutes, 0.5 ns 5.0; the same eight codes, the
+* same wake_sequence_ok and first_code_err_lsb, t_first_code_us 1.1739 and 1.1741 us (the logic
+* sees the sine clock's crossings up to 0.3 ns later; VALID times are checked within 1 ns).
 *   0 to 100.3 ns      PD high (power-up), input A = +0.3 V differential (CM 0.9 V, 50 ohm)
 *   release 1          PD falls at 100.3 ns; conversions of A start at 187.5 and 1187.5 ns
 *   PD mid-conversion  PD rises at 2775.3 ns, in cycle 9 of the conversion that started at
@@ -34,7 +38,7 @@ Rsn srcn vinn 50
 set num_threads=1
 shell iverilog -g2012 -s zeboc_cosim -o zeboc_logic.vvp $ROOT/benches/zeboc_cosim.sv $ROOT/rtl/*.sv
 save v(valid) v(pd) v(trk)
-tran 0.1n 9.9u 0 0.1n
+tran 0.1n 9.9u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(valid) v(pd) v(trk)
