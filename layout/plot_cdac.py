@@ -53,8 +53,8 @@ a.imshow(grid, cmap=ListedColormap(COLOURS), vmin=-0.5, vmax=len(GROUPS) - 0.5,
          interpolation="nearest", aspect=3.5 / 2.5)
 ys, xs = np.nonzero(side)
 a.scatter(xs, ys, s=1.5, c="white", marker=".", linewidths=0)
-a.set_title(f"placement: {grid.shape[1]} x {grid.shape[0]} units (white dot: N side), "
-            "mirrored through the centre", fontsize=9)
+a.set_title(f"placement: {grid.shape[1]} x {grid.shape[0]} units (white dot: N side), P rows in "
+            "two blocks round the N block,\nunits mirrored through the centre", fontsize=9)
 a.set_xticks([]), a.set_yticks([])
 handles = [plt.Rectangle((0, 0), 1, 1, color=c) for c in COLOURS]
 a.legend(handles, LABELS, ncol=7, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.01),

@@ -6,15 +6,20 @@
 # Per side twelve groups of 480 256 136 72 40 22 12 6 4 2 1 1 units plus the offset halves A and
 # B of 64 units; each unit one 1.0 x 1.0 um sky130_fd_pr__cap_mim_m3_1 (ZEBOC architecture,
 # sections 1 and 6). The P and N units share one array of 58 columns by 40 rows:
-#   - rows run P N N P, P N N P, ... so both sides have their centroid at the array centre;
+#   - the rows are in three blocks, P rows 0-9, N rows 10-29, P rows 30-39, so both sides
+#     have their centroid at the array centre and only two row boundaries put a P top-plate
+#     strip beside an N one (P and N rows alternating put 86 fF between TOPP and TOPN, which
+#     counts twice for the difference: 59 units of Ct per side that carry no weight);
 #   - units are placed in pairs mirrored through the centre, (c, r) and (57-c, 39-r), so every
 #     group (and the 1/0 pair of LSB units) has its centroid at the centre; the 480 and 256
 #     groups are in every row of their side, the others in as few rows as keeps each row to six
-#     groups (every row a group is in costs it a track the length of the array), each spread
-#     evenly along its rows; the smallest sit in the middle of the central rows;
+#     groups (every row a group is in costs it a track the length of the array) and the rows
+#     that carry less fringe in proportion (see the floorplan), each spread evenly along its
+#     rows; the smallest sit in the middle columns of each side's second innermost row pair;
 #   - a ring of dummy units, both plates on VSS, surrounds the array;
 #   - top plates (capm) go up through mimcc to met4 strips along their row, and the strips to a
-#     met4 spine at each side of the array, inside the ring: TOPP left, TOPN right;
+#     met4 spine at each side of the array, inside the ring: TOPP left, TOPN right; each strip
+#     stops over its last unit, 0.55 short of the other side's spine;
 #   - bottom plates (met3) go down through via2 to a met2 stub and via1 to a met1 track that
 #     runs under the plates of its row; the tracks run under the array to met2 buses outside
 #     the ring (P buses left, N buses right), which end in the pins along the bottom edge;
@@ -34,13 +39,19 @@ load zeboc_cdac -silent
 # the unit pairs of each group, interleaved along the row; `centre` the groups placed at the
 # middle columns (cm-1, cm, cm-2, cm+1, ...); `ends` the groups at the first and last column.
 # L is the pair of single units: group 1 in the lower row, group 0 in its mirror.
-# Each side: 10 row pairs x 58 columns = 1160 units. Two places carry more or less wiring
-# capacitance than the rest and are shared among the groups in proportion to their size, so
-# that they move every weight alike:
+# Each side: 10 row pairs x 58 columns = 1160 units; P takes the entries for rows 0/39 to
+# 9/30, N those for rows 10/29 to 19/20. A few places carry more or less wiring capacitance
+# than the rest and are shared among the groups in proportion to their size, so that they move
+# every weight alike:
 #   - the ends of a row see a top-plate spine or the end of a strip: of the twenty end pairs of
-#     a side, 8 go to the 480 group, 5 to the 256, 3 to the 136, one each to 72, 40, A and B;
-#   - the outermost pair: rows 0 and 39 border the ring, not a P row, and their units carry
-#     about 9 aF less; it holds the six large groups in proportion.
+#     a side, 8 go to the 480 group, 4 to the 256, 2 to the 136, one each to 72, 40, 22, 12, A
+#     and B (in the extraction each end pair lowers its group's weight by about 0.03 unit, so
+#     256 and 136 hold fewer than their share and 22 and 12 one each);
+#   - the rows with a neighbour of the other side or the ring on one edge lack the other's
+#     strip there and carry 9 to 11 aF a unit less: P's first and last pairs (0/39 by the
+#     ring, 9/30 by the N block) and N's first (10/29, by the P blocks). The first entry holds
+#     the six large groups in proportion and the last the six largest groups 480 to 22, so
+#     each of those pairs, and P's two together, hold every large group about in proportion.
 if {![info exists ncol]} {set ncol 58}
 if {![info exists plan]} {
     set plan {
@@ -48,12 +59,12 @@ if {![info exists plan]} {
         {ends {11 A}  spread {11 20 10 11 A 27}}
         {ends {11 B}  spread {11 20 10 11 B 27}}
         {ends {11 8}  spread {11 18 10 9 9 15 8 16}}
-        {ends {11 9}  spread {11 18 10 9 9 15 8 16}}
-        {ends {10 9}  spread {11 28 10 15 9 15}}
-        {ends {11 9}  spread {11 27 10 15 9 16}}
-        {ends {11 7}  spread {11 25 10 13 7 20}}
-        {ends {11 10} spread {11 25 10 13 6 11 5 6 4 3}}
-        {ends {10 10} centre {2 L 3 3} spread {11 35 10 19}}
+        {ends {11 9}  spread {11 18 10 9 9 19 8 12}}
+        {ends {10 9}  spread {11 28 10 11 9 19}}
+        {ends {11 7}  spread {11 28 10 14 7 16}}
+        {ends {11 5}  spread {11 23 10 18 6 8 5 6 4 3}}
+        {ends {10 10} centre {2 L 3 3} spread {11 36 10 18}}
+        {ends {11 6}  spread {11 25 10 14 9 8 8 4 7 4 6 3}}
     }
 }
 # The groups in the order they take a row's tracks (see `tracks`) and the buses outside the
@@ -113,7 +124,7 @@ proc hole {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     erase $layer
 }
-proc side {r} {expr {($r % 4 == 0 || $r % 4 == 3) ? "P" : "N"}}
+proc side {r} {expr {$r < $::nrow / 4 || $r >= $::nrow - $::nrow / 4 ? "P" : "N"}}
 
 # Interleave groups along free columns: each column goes to the group furthest behind its
 # even share, so every group is spread over the whole row.
@@ -299,17 +310,18 @@ for {set r -1} {$r < $nrow} {incr r} {
     rect via2 [expr {$xs1 - 0.34}] $y [expr {$xs1 - 0.06}] [expr {$y + 0.28}]
 }
 
-# Top plates: met4 strips along each row, over the last plate's edge and 0.31 short of the far
-# spine (met4.2: 0.30).
+# Top plates: met4 strips along each row, from their spine to 0.04 past the last unit's mimcc,
+# 0.55 short of the far spine (met4.2: 0.30; carrying a strip on to the plate's edge, 0.31
+# from the far spine, put 0.8 fF more between TOPP and TOPN).
 # Spines 0.60 wide in the 1.22 gap between the ring and the first (last) column.
 set xsp(P) [expr {-$px + 1.14 + 0.61}]
 set xsp(N) [expr {($ncol - 1) * $px + 1.14 + 0.61}]
 for {set r 0} {$r < $nrow} {incr r} {
     set y [expr {$r * $py}]
     if {[side $r] eq "P"} {
-        rect m4 [expr {$xsp(P) - 0.30}] [expr {$y + 0.10}] [expr {($ncol - 1) * $px + 1.14}] [expr {$y + 0.90}]
+        rect m4 [expr {$xsp(P) - 0.30}] [expr {$y + 0.10}] [expr {($ncol - 1) * $px + 0.90}] [expr {$y + 0.90}]
     } else {
-        rect m4 -0.14 [expr {$y + 0.10}] [expr {$xsp(N) + 0.30}] [expr {$y + 0.90}]
+        rect m4 0.10 [expr {$y + 0.10}] [expr {$xsp(N) + 0.30}] [expr {$y + 0.90}]
     }
 }
 foreach s {P N} {

@@ -205,10 +205,24 @@ each group's weight error from wiring, limit 0.05 unit, F10) on each version of 
 - Symptom: on the extracted first-cut array one code is 1.564 mV at tt (1.68 mV on the schematic
   with a 40 fF wiring estimate); +-0.8 V converts to D = 4 and 1027, DOUT 0 and 1023: saturated,
   range_ok = 0 (`signoff sim signoff/zeboc.toml adc_ramp --corner tt --samples 0 -j 1` on the
-  tree of the commit that adds this note). The weights bench gives Ct/Cu 1278.7 at tt and
-  1313.7 at ff_hot for the whole core (1185 with the estimate).
+  tree of commit cebda56 without its group-6 driver change). The weights bench gave Ct/Cu 1278.7
+  at tt and 1313.7 at ff_hot for the whole core (1185 with the estimate).
 - Cause: about 236 fF of top-plate capacitance that carries no weight: TOPP-TOPN 86 fF (which
-  counts twice for a differential signal), TOPP-VSS 113 fF, substrate 10 fF; rows alternate
-  P N N P, so half of all row boundaries put a P top-plate strip beside an N one. Grounded met4
-  lines between them did not help (each couples 162 fF to ground instead).
-- Fix: in progress: the next version of the floorplan keeps P and N rows in blocks.
+  counts twice for a differential signal, about 59 units), TOPP-VSS 113 fF, substrate 10 fF.
+  Rows alternated P N N P, so half of all row boundaries put a P top-plate strip beside an N one.
+  Grounded met4 lines between them did not help (each couples 162 fF to ground instead).
+- Fix: rows in blocks, P rows 0-9, N rows 10-29, P rows 30-39 (each side's centroid still at the
+  centre, units still in pairs mirrored through it): two P-N boundaries instead of twenty.
+  TOPP-TOPN 10.9 fF; the core's Ct/Cu 1220.1 at tt and 1237.6 at ff_hot (weights bench, `signoff
+  sim signoff/zeboc.toml weights --corner C --samples 0 -j 1` on the tree of the commit that adds
+  this fix); one code 1.639 mV at tt, 1.616 mV at ff_hot. TOPP-VSS (113 fF) stays: it is the
+  top plates' fringe onto the VSS sheet through the gaps between bottom plates, which are at their
+  minimum by rule.
+- On the way: with the rows in blocks the largest wiring error doubled (0.016 to 0.032 unit at
+  ff_hot, limit 0.05): the P-N coupling no longer spread evenly over the rows, so the edge rows'
+  missing neighbour fringe (-11 aF a unit) and the end units (about -0.03 unit a pair) stopped
+  averaging out. The rows next to the ring or the other block now hold the large groups in
+  proportion and the end pairs were dealt again (8, 4, 2 and one each to 72, 40, 22, 12, A, B):
+  0.029 unit. Tried and dropped: a wider gap at the two boundaries (11.7 to 8.1 fF for 5 um of
+  height), spines crossing the other block on met5 (errors grew to 0.08 unit), narrower strips
+  (Ct/unit worse).
