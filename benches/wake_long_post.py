@@ -14,9 +14,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from zeboc_run import CODE_RE  # noqa: E402  the line format the logic prints
+from zeboc_run import CODE_RE, read_post_inputs  # noqa: E402  the logic's line format
 
-RUN = os.environ.get("SIGNOFF_DIR", ".")
 PD_RISE, RELEASE = 3775.3e-9, 104165.3e-9
 T_STOP = 108.5e-6
 
@@ -25,11 +24,7 @@ def die(msg):
     sys.exit(f"wake_long_post: {msg}")
 
 
-try:
-    log = open(os.path.join(RUN, "run.log"), errors="replace").read()
-    data = np.loadtxt(os.path.join(RUN, "wake_long.dat"), skiprows=1)
-except (OSError, ValueError) as err:
-    die(f"cannot read the run's output: {err}")
+log, data = read_post_inputs("wake_long.dat", "wake_long_post")
 t, boot = data[:, 0], data[:, 5]
 if t[-1] < T_STOP * 0.999:
     die(f"the run stopped at {t[-1]:.4e} s")

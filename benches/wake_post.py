@@ -11,9 +11,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from zeboc_run import CODE_RE  # noqa: E402  the line format the logic prints
+from zeboc_run import CODE_RE, read_post_inputs  # noqa: E402  the logic's line format
 
-RUN = os.environ.get("SIGNOFF_DIR", ".")
 RELEASES = [100.3e-9, 3040.3e-9, 5638.7e-9]
 PD_RISES = [2775.3e-9, 5200.3e-9]
 T_CLK = 62.5e-9
@@ -23,11 +22,7 @@ def die(msg):
     sys.exit(f"wake_post: {msg}")
 
 
-try:
-    log = open(os.path.join(RUN, "run.log"), errors="replace").read()
-    data = np.loadtxt(os.path.join(RUN, "wake.dat"), skiprows=1)
-except (OSError, ValueError) as err:
-    die(f"cannot read the run's output: {err}")
+log, data = read_post_inputs("wake.dat", "wake_post")
 t, valid, pd = data[:, 0], data[:, 1], data[:, 2]
 if t[-1] < 9.89e-6:
     die(f"the run stopped at {t[-1]:.3e} s")

@@ -137,3 +137,16 @@ def parse_codes(text):
 def raw_sum(d):
     """D = sum of decisions times nominal unit weights (D[11 - k] is decision k)."""
     return sum(UNITS[k] for k in range(12) if (d >> (11 - k)) & 1)
+
+
+def read_post_inputs(dat_name, tool):
+    """For a deck's post script: the run's log (run.log) and its wrdata file, both in
+    $SIGNOFF_DIR; exits with the tool's name when either cannot be read."""
+    import numpy as np
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        log = open(os.path.join(run, "run.log"), errors="replace").read()
+        data = np.loadtxt(os.path.join(run, dat_name), skiprows=1)
+    except (OSError, ValueError) as err:
+        sys.exit(f"{tool}: cannot read the run's output: {err}")
+    return log, data
