@@ -94,7 +94,7 @@ def settle(corner="ss_cold"):
     ax.set_ylim(-3, 3)
     ax.set_xlabel("time from the X edge (ns)")
     ax.set_ylabel("top plate - final (LSB)")
-    ax.set_title(f"DAC settling, dac_settle at {corner} (schematic array)")
+    ax.set_title(f"DAC settling, dac_settle at {corner} (extracted array)")
     ax.legend()
     ax.grid(True)
     fig.tight_layout()

@@ -11,6 +11,7 @@ usage: python3 tools/results.py [signoff/zeboc.toml signoff/cdac.toml]
 import csv
 import json
 import os
+import re
 import sys
 import tomllib
 
@@ -39,7 +40,7 @@ def statuses(name):
         word = {"pass": "met"}.get(i["status"], i["status"])
         if i["status"] != "pass" and i.get("pending"):
             word = "open (signoff/pending)"
-        out[i["name"]] = word
+        out[i["name"]] = (word, i.get("text", ""))
     return out
 
 
@@ -66,13 +67,19 @@ def table(config):
         got = values.get(rname, [])
         by_corner = {w: v for w, v in got if w in CORNERS}
         draws = [v for w, v in got if w not in CORNERS]
+        status, text = judged.get(rname, ("", ""))
         if row.get("statistic"):
-            draws = []          # a statistic over draws is printed under its corner by signoff
+            # a statistic over the draws: signoff's own words for the value it judged
+            draws, by_corner = [], {}
+            allv_text = text.split(";")[0]
         worst_draw = None
         if draws:
             worst_draw = (min(draws) if lo is not None and hi is None else
                           max(draws, key=lambda v: abs(v)) if lo is not None else max(draws))
         allv = list(by_corner.values()) + draws
+        if row.get("statistic"):
+            judged_value = re.match(r"\s*(-?[0-9.eE+-]+)", allv_text)
+            allv = [float(judged_value.group(1))] if judged_value else []
         margin = ""
         if allv:
             m = []
@@ -81,10 +88,13 @@ def table(config):
             if lo is not None:
                 m.append(min(allv) - lo)
             margin = fmt(min(m))
-        status = judged.get(rname, "not in the report")
+        if not status:
+            status = "stretch, not measured" if row.get("stretch") else "not in the report"
         unit = row.get("unit", "")
         cells = [fmt(by_corner.get(c)) for c in CORNERS]
         dcell = f"{fmt(worst_draw)} of {len(draws)}" if draws else ""
+        if row.get("statistic"):
+            dcell = allv_text
         out.append(f"| {rname} | {row['figure']} | {limit} {unit} | " + " | ".join(cells)
                    + f" | {dcell} | {margin} | {status} |")
     return "\n".join(out)

@@ -17,11 +17,11 @@ signoff/pending.
 | F5 | one code is 2u, not FS/1024; range moves with cap corners | row range_ok (adc_ramp converts +-0.8 V unsaturated at every corner); adc_ramp prints lsb_mv; model DNL ramp | built for range_ok; the DNL part waits for the model (pending) |
 | F6 | transmission-gate dead band and Ron variation at ss_cold | track bench: rows step_err (0.25 LSB) and sampler_sfdr (72 dB) at all four corners | built; met since the bootstrapped gate (R3) |
 | F7 | power-down not a defined reset; runt clock | wake bench (PD mid-conversion, PD in the VALID cycle, input changed in PD, releases at odd phases); sar_tb from random initial states | built |
-| F8 | plain pfet pull-up near threshold at ss_cold | dac_settle at ss_cold and ss_hot, every group, both directions | built (on the schematic; the extracted array is pending) |
+| F8 | plain pfet pull-up near threshold at ss_cold | dac_settle at ss_cold and ss_hot, every group, both directions, on the extracted array | built |
 | F9 | trim script refused too little | trim tests (bench trim_tests, row trim_tests, 19 cases: synthetic weights, flipped sign, truncated record, no and half injection, and more); a planted fault drops the truncation check; adc_ramp's ODC levels against the model's delta | built for the script; the ODC levels wait for the trim mode and the model (pending) |
-| F10 | SNDR budget open at hot corners | row cmp_noise_budget (0.3 mV at tt, ss_hot, ff_hot); the model bench prints the noise it uses | built for the comparator; the model part is pending |
+| F10 | SNDR budget open at hot corners | row cmp_noise_budget (0.3 mV at tt, ss_hot, ff_hot); row wiring_err of signoff/cdac.toml (each group's weight error from the drawn array's wiring, 0.05 unit, tt, ss_cold, ff_hot); the model bench prints the noise it uses | built for the comparator and the array; the model part is pending |
 | F11 | logic size cap left no power-down margin | row pd_current with the logic's gate netlist; the flow prints the cell count | pending: the gate netlist and flow are not built; the pd bench prints the analog part (ipd_analog_ua); the synthesis check prints the cell count and a leakage estimate from the kit's tables |
-| F12 | CI run time near its limit | .ci/run prints each bench's wall time (tools/timed.py); each bench states its simulated length in its header | built |
+| F12 | CI run time near its limit | .ci/run prints the whole run's wall and CPU time and each bench's wall time (tools/timed.py); each bench states its simulated length in its header; adc_ramp and wake run at a 0.5 ns maximum step (before and after in their headers) | built |
 | R1 | input movement during hold couples into the top plates (second review, case 1) | switched wells in zeboc_tg (on the input in track, on the rails in hold); the cross-coupled always-off copies were built, measured and removed ("Design failures", note 6); row hold_drift (track bench, 490 kHz input moving through the hold, 0.25 LSB at every corner) | built |
 | R2 | trim refusal rules reject healthy parts (second review, case 2) | the trim script fixes the last word and exempts it, residual limit 0.8 LSB; trim test "delta = 128.5 with 0.19 LSB noise" gets twelve words | built |
 | R3 | plain gate cannot sample 490 kHz at ss_cold; the SNDR row would not see it | bootstrapped NMOS gate in zeboc_tg; rows sampler_sfdr (72 dB), step_err, hold_drift at all four corners; the track bench prints HD2 and HD3 for the model | built and met; the model's use of the harmonics waits for the model (pending) |

@@ -9,7 +9,7 @@ named in the README's results table.
 - ramp_tt.png: the codes of the 8-level ramp and +-0.8 V at tt, nominal words, and each ramp
   level's distance from the endpoint line.
 - settle_ss_cold.png: the top-plate difference after the 480 group's X edge, both directions,
-  at ss_cold (dac_settle, schematic array), against +-0.25 LSB.
+  at ss_cold (dac_settle, extracted array), against +-0.25 LSB.
 - sampler_spectrum.png: spectrum of the 64 held top-plate differences of a -1 dBFS sine
   (track) at tt and ss_cold.
 - layout_cdac.png: the capacitor array zeboc_cdac as `make layout` draws it, by
