@@ -176,7 +176,8 @@ removes the end-line requirement; the tests must then fail.
 
 ## Runs
 
-Run in the project's work tree (commit: added when committed), trim files as in this folder:
+Run in the project's work tree with the trim files of commit 50abeaf, and again by `bash .ci/run`
+on a clean clone of commit 21a135e (the same 19 cases, the same figures, the fault caught):
 
 | command | result |
 |---|---|
