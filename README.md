@@ -59,7 +59,8 @@ wake post scripts' shared file reader and the results printer.
 The transistor rows run on the schematics of zeboc_tg, zeboc_drv and zeboc_cmp and on the
 extraction (capacitance only) of the drawn array. Trim words are nominal (16 w) everywhere: the
 trimmed rows wait for the model. Margin is the worst value's distance from the limit (negative:
-missed); "draws" are mismatch draws at tt with signoff's fixed seeds.
+missed); "draws" are mismatch draws at tt with signoff's fixed seeds. The tables are printed by
+`python3 tools/results.py` from that run's folders (signoff's values and its verdict on each row).
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_hot | draws (worst of N) | margin | status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -131,7 +132,7 @@ recorded attempts, doc/failures.md note 10). Analog current: VDD 5.50 uA and VRE
 The array: 2320 units of 1 um cap_mim_m3_1 in 58 columns by 40 rows (P rows 0-9 and 30-39, N rows
 10-29), each group's units in pairs mirrored through the centre, a ring of dummy units, a met2 VSS
 sheet between the bottom-plate tracks and the top plates; 175.6 x 148.7 um. `make layout` takes
-2.5 s and `signoff extract signoff/cdac.toml zeboc_cdac` 4.1 s (timed on commit 21a135e's
+3 s and `signoff extract signoff/cdac.toml zeboc_cdac` 4.1 s (timed on commit 21a135e's
 layout); with the extracted array (2520 separate unit capacitors) a whole-converter run takes
 about twice as long as on the schematic array.
 
@@ -169,7 +170,7 @@ alone ends SIGNOFF PASS and the whole converter SIGNOFF OPEN: everything that fa
 signoff/pending, with its reason.
 
 Other targets: `make netlists` (regenerate the committed netlists after editing a schematic),
-`make layout` (the array's GDS in build/layout, 2.5 s), `make sar_tb` (logic bench), `make synth`
+`make layout` (the array's GDS in build/layout, 3 s), `make sar_tb` (logic bench), `make synth`
 (Yosys cell count and a leakage estimate), `make plots`. One bench at one corner:
 `signoff sim signoff/zeboc.toml BENCH --corner tt --samples 0 -j 1` (rows with mismatch draws
 otherwise bring their draws along). The results table below is printed by `python3
