@@ -148,6 +148,8 @@ on the tree of the commit that adds this note), and for the variants a 5 us scra
   previous sample (0.012 LSB when the previous sample was the same). Not traced further.
 
 ## 11. Trim script: plain least squares is biased by quantization
+Runs: `python3 trim/tests/run_tests.py` on scratch versions of the script before commit 50abeaf,
+which added it; the sweep is a numpy copy of the same equations, not committed.
 - Symptom: on a record of a +-0.9 V ramp (saturated pairs dropped), the word of decision 8 came
   out 0.110 unit low against the 0.1 unit the trim tests allow; over 40 synthetic parts with
   +-4 % weights (a scratch sweep of the same equations) the worst error was 0.105 unit with
@@ -166,6 +168,8 @@ on the tree of the commit that adds this note), and for the variants a 5 us scra
   noise, about twice the specification's 0.5 mV: the comparator noise rows are the real guard.
 
 ## 12. Weights bench: settling guard and integration
+Runs: `signoff sim signoff/zeboc.toml weights --corner tt` on scratch versions of the bench before
+commit cb1b9ac, which added it.
 - Symptom: the bench's own settling guard failed at tt (0.0123 units on the 480 level against an
   absolute 0.01), then at 132 ppm on a return level that had moved 0.22 uV.
 - Cause: with CMPCK low the comparator's tail node floats and charges slowly through the input
