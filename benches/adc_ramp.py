@@ -50,11 +50,8 @@ import zeboc_run as zr  # noqa: E402
 
 RAMP = [-0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7]
 LEVELS = [0.0, -0.8] + RAMP + [0.8]          # the first is the warm-up conversion
-T_PD = 100.3e-9                                # PD falls between the edges at 62.5 and 125 ns
-CM = 0.9
 T_MAX = 0.5e-9     # maximum time step (see the header)
 TRIM_SEED = 101    # noise seed of the model's trim ramp, fixed
-DELVTO_DEV = "m.xadc.xcore.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt"
 
 
 def main():
@@ -129,45 +126,23 @@ def transistor_codes(c, words):
     """The transistor run with the words compiled into the logic; its codes (one a level, the
     warm-up first) and the delvto of the comparator's input device."""
     zr.compile_logic(c.dir, words=words)
-    # Conversion n tracks in [t0 + n*T_CONV, t0 + n*T_CONV + 3.5 T_CLK); the input changes in
-    # the previous conversion's hold phase, 479.7 ns before the next track starts (off the
-    # clock edges, so that no source breakpoint meets a logic event).
-    # t0 (the first conversion's start) is read back from the logic's report and checked.
-    t_first = first_conversion_start()
-    pts_p, pts_n = [(0.0, CM)], [(0.0, CM)]
-    for n, v in enumerate(LEVELS):
-        t_change = t_first + n * zr.T_CONV - 479.7e-9 if n else 0.0
-        if n:
-            pts_p += [(t_change, pts_p[-1][1]), (t_change + 1e-9, CM + v / 2)]
-            pts_n += [(t_change, pts_n[-1][1]), (t_change + 1e-9, CM - v / 2)]
-        else:
-            pts_p, pts_n = [(0.0, CM + v / 2)], [(0.0, CM - v / 2)]
-    t_stop = t_first + len(LEVELS) * zr.T_CONV + 2.5 * zr.T_CLK
-    deck = zr.deck_head(c, "adc_ramp: whole converter, 8-level ramp and +-0.8 V")
-    deck += "\n".join([
-        f"Vpd pd 0 pwl(0 {{vdd}} {T_PD:.5e} {{vdd}} {T_PD + 0.2e-9:.5e} 0)",
-        f"Vsp srcp 0 {zr.pwl(pts_p)}",
-        f"Vsn srcn 0 {zr.pwl(pts_n)}",
-        "Rsp srcp vinp 50",
-        "Rsn srcn vinn 50",
-        ".control",
-        "set num_threads=1",
-        "save v(valid) v(trk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(xadc.cmpck) v(xadc.cmpp)",
-        f"tran 0.1n {t_stop:.4e} 0 {T_MAX:.1e}",
-        f"let dvt = @{DELVTO_DEV}[delvto]",
-        "echo adc_ramp_delvto_v = $&dvt",
+    # Conversion n tracks from t_first + n*T_CONV for 3.5 T_CLK; its level is applied in the
+    # previous conversion's hold phase (zeboc_run.level_deck). t_first is checked below against
+    # the sample times the logic reports.
+    t_first = zr.first_sample_start()
+    deck = zr.level_deck(
+        c, "adc_ramp: whole converter, 8-level ramp and +-0.8 V", LEVELS, zr.T_CONV, T_MAX,
+        save=["v(valid)", "v(trk)", "v(xadc.xcore.topp)", "v(xadc.xcore.topn)", "v(xadc.cmpck)",
+              "v(xadc.cmpp)"],
         # a few nodes for the datasheet's conversion plot (tools/plots.py)
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata adc_ramp.dat v(xadc.xcore.topp)-v(xadc.xcore.topn) v(xadc.cmpck) v(xadc.cmpp)"
-        " v(trk) v(valid)",
-        ".endc",
-        ".end",
-    ]) + "\n"
+        dat="adc_ramp.dat",
+        vectors=["v(xadc.xcore.topp)-v(xadc.xcore.topn)", "v(xadc.cmpck)", "v(xadc.cmpp)",
+                 "v(trk)", "v(valid)"],
+        tag="adc_ramp")
     text = zr.run_ngspice(c, deck, "adc_ramp.sp", "adc_ramp.log")
     m = re.search(r"^adc_ramp_delvto_v = (\S+)\s*$", text, re.M)
     if not m:
-        zr.die("ngspice printed no delvto for " + DELVTO_DEV)
+        zr.die("ngspice printed no delvto for " + zr.DELVTO_DEV)
     codes = zr.parse_codes(text)
     if len(codes) != len(LEVELS):
         zr.die(f"expected {len(LEVELS)} codes, the logic printed {len(codes)}")
@@ -178,15 +153,6 @@ def transistor_codes(c, words):
             zr.die(f"conversion {n} sampled at {code['t_sample']*1e9:.1f} ns, "
                    f"expected about {(start + 3.5 * zr.T_CLK)*1e9:.1f} ns")
     return codes, float(m.group(1))
-
-
-def first_conversion_start():
-    """The first conversion after PD release starts two clock edges after release (the reset
-    synchroniser) on the next rising edge: PD falls at 100 ns, between the edges at 62.5 and
-    125 ns, so the synchroniser's output rises at 187.5 ns and cycle 0 begins at that edge.
-    main() checks every sample time against this frame and fails if the logic differs."""
-    edge_after_pd = (int(T_PD / zr.T_CLK) + 1) * zr.T_CLK
-    return edge_after_pd + 1 * zr.T_CLK
 
 
 if __name__ == "__main__":

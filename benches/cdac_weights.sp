@@ -1,17 +1,19 @@
 ZEBOC capacitor array alone: each group's weight error from wiring and each side's top-plate capacitance
 * What it simulates: zeboc_cdac (signoff gives the extracted layout) with both top plates held at
 * 0.9 V and every bottom plate at 0.5 V, each through its own source; 16 small-signal (AC) runs
-* at 1 MHz, no transient.
+* at 1 MHz, no transient: 1.4 s of CPU at one thread on the extracted array, tt (ngspice -b on
+* the deck that `signoff run signoff/cdac.toml` wrote).
 * 1. Each group k (11 .. 0, A, B) in turn: BPk driven with +1 V AC and BNk with -1 V AC, as the
 *    complementary switching moves them (architecture, section 1). The AC current into each top
 *    plate's source gives the group's effective capacitance on that side:
 *    E_P(k) = C(TOPP,BPk) - C(TOPP,BNk) and E_N(k) = C(TOPN,BNk) - C(TOPN,BPk). 14 runs.
 * 2. Each top plate in turn driven with 1 V AC, everything else held: Ct_P and Ct_N, the whole
 *    capacitance of that top plate in the array (switches and comparator not included). 2 runs.
-* The post script (benches/cdac_weights_post.py) takes a side's unit as cu = sum_k E(k) / 1160
-* (1032 + 64 + 64 units), so that what every unit carries alike moves no weight, and
-* err_k = E(k) / cu - w_k as group k's weight error from wiring, in units (architecture,
-* section 2 and F10: at most 0.05 unit).
+* The post script (benches/cdac_weights_post.py) takes a side's unit as cu = sum_k E(k) / n with
+* n the side's active units (N: 1032 + 64 + 64 = 1160; P: 1159, its half A being 63 units and
+* one unit on VSS), so that what every unit carries alike moves no weight, and
+* err_k = E(k) / cu - w_k as group k's weight error from wiring, in units, w_k the side's own
+* nominal count (architecture, section 2 and F10: at most 0.05 unit).
 * The deck prints ct_p_ff and ct_n_ff, and one line "group: k E_P E_N" (fF) for each group; the
 * post script prints cu_p_ff, cu_n_ff, ct_cu (Ct / cu, the larger side), err_max_unit (the
 * largest |err_k| of both sides) and err_p11 .. err_pb, err_n11 .. err_nb.

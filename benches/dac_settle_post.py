@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 GROUPS = ["X11", "X10", "X9", "X8", "X7", "X6", "X5", "X4", "X3", "X2", "X1", "X0", "XA", "XB"]
-UNITS = [480, 256, 136, 72, 40, 22, 12, 6, 4, 2, 1, 1, 64, 64]
+UNITS = [480, 256, 136, 72, 40, 22, 12, 6, 4, 2, 1, 1, 63.5, 64]   # A: 63 units on P, 64 on N
 WINDOW = 60e-9          # final value read 60 ns after the edge (the next edge is 62.5 ns later)
 TOL_LSB = 0.25
 
@@ -52,7 +52,7 @@ for g, u in zip(GROUPS, UNITS):
         ts = (tt[out[-1]] - t0) if len(out) else 0.0
         if tt[out[-1]] >= t0 + WINDOW - 1e-9 if len(out) else False:
             sys.exit(f"dac_settle_post: {g} {direction} did not settle within the window")
-        print(f"# {g:3s} {u:3d} units {direction}: step {step*1e3:8.2f} mV "
+        print(f"# {g:3s} {u:5g} units {direction}: step {step*1e3:8.2f} mV "
               f"({abs(step)/lsb:6.1f} LSB), settles in {ts*1e9:5.2f} ns")
         if ts > worst:
             worst, worst_name = ts, f"{g} {direction}"

@@ -1,7 +1,8 @@
 """odc_levels: the logic's trim mode on transistors (design review, finding F9). The whole
 converter (zeboc_core on transistors, the logic in d_cosim with TRIM = 1) converts a few of the
-8-level ramp's levels in trim mode: each held sample twice, with +64 units injected (XA = 0,
-POL = 1) and then -64 units (XB = 1, POL = 0), 32 cycles a sample (architecture, section 3).
+8-level ramp's levels in trim mode: each held sample twice, with +63.5 units injected (XA = 0,
+POL = 1; P's half A has 63 units, N's 64) and then -64 units (XB = 1, POL = 0), 32 cycles a
+sample (architecture, section 3).
 For each level, D+ - D- (the raw decisions of the two conversions, each summed with the nominal
 unit weights) is compared with the same difference from the real-number model run on
 parameters measured by this bench on the same zeboc_core netlist and mismatch draw
@@ -30,52 +31,27 @@ import zeboc_run as zr  # noqa: E402
 
 LEVELS = [-0.7, -0.3, 0.1, 0.5]        # a few of the 8-level ramp's levels, V differential
 ALL = [0.0] + LEVELS                   # the first sample is the warm-up
-T_PD = 100.3e-9
 T_SAMPLE = 32 * zr.T_CLK               # trim mode: 32 cycles a held sample
-CM = 0.9
 T_MAX = 0.5e-9
-DELVTO_DEV = "m.xadc.xcore.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt"
 
 
 def transistor_codes(c):
     zr.compile_logic(c.dir, trim_mode=1)
-    t_first = (int(T_PD / zr.T_CLK) + 1) * zr.T_CLK + zr.T_CLK   # as adc_ramp
-    pts_p, pts_n = [(0.0, CM)], [(0.0, CM)]
-    for n, v in enumerate(ALL):
-        # the input moves in the previous sample's "-" conversion, 479.7 ns before the next
-        # track phase, off the clock edges
-        t_change = t_first + n * T_SAMPLE - 479.7e-9 if n else 0.0
-        if n:
-            pts_p += [(t_change, pts_p[-1][1]), (t_change + 1e-9, CM + v / 2)]
-            pts_n += [(t_change, pts_n[-1][1]), (t_change + 1e-9, CM - v / 2)]
-        else:
-            pts_p, pts_n = [(0.0, CM + v / 2)], [(0.0, CM - v / 2)]
-    t_stop = t_first + len(ALL) * T_SAMPLE + 2.5 * zr.T_CLK
-    deck = zr.deck_head(c, "odc_levels: whole converter in trim mode, a few ramp levels")
-    deck += "\n".join([
-        f"Vpd pd 0 pwl(0 {{vdd}} {T_PD:.5e} {{vdd}} {T_PD + 0.2e-9:.5e} 0)",
-        f"Vsp srcp 0 {zr.pwl(pts_p)}",
-        f"Vsn srcn 0 {zr.pwl(pts_n)}",
-        "Rsp srcp vinp 50",
-        "Rsn srcn vinn 50",
-        ".control",
-        "set num_threads=1",
-        "save v(valid) v(trk) v(xadc.xcore.topp) v(xadc.xcore.topn) v(xadc.cmpck) v(xadc.xa)"
-        " v(xadc.xb)",
-        f"tran 0.1n {t_stop:.4e} 0 {T_MAX:.1e}",
-        f"let dvt = @{DELVTO_DEV}[delvto]",
-        "echo odc_delvto_v = $&dvt",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata odc_levels.dat v(xadc.xcore.topp)-v(xadc.xcore.topn) v(xadc.cmpck) v(trk)"
-        " v(xadc.xa) v(xadc.xb) v(valid)",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    # each level's sample: two conversions from t_first + n*T_SAMPLE; the input moves in the
+    # previous sample's "-" conversion (zeboc_run.level_deck)
+    t_first = zr.first_sample_start()
+    deck = zr.level_deck(
+        c, "odc_levels: whole converter in trim mode, a few ramp levels", ALL, T_SAMPLE, T_MAX,
+        save=["v(valid)", "v(trk)", "v(xadc.xcore.topp)", "v(xadc.xcore.topn)", "v(xadc.cmpck)",
+              "v(xadc.xa)", "v(xadc.xb)"],
+        dat="odc_levels.dat",
+        vectors=["v(xadc.xcore.topp)-v(xadc.xcore.topn)", "v(xadc.cmpck)", "v(trk)",
+                 "v(xadc.xa)", "v(xadc.xb)", "v(valid)"],
+        tag="odc")
     text = zr.run_ngspice(c, deck, "odc_levels.sp", "odc_levels.log")
     m = re.search(r"^odc_delvto_v = (\S+)\s*$", text, re.M)
     if not m:
-        zr.die("ngspice printed no delvto for " + DELVTO_DEV)
+        zr.die("ngspice printed no delvto for " + zr.DELVTO_DEV)
     codes = zr.parse_codes(text)
     if len(codes) != 2 * len(ALL):
         zr.die(f"expected {2 * len(ALL)} codes (two a sample), the logic printed {len(codes)}")

@@ -14,7 +14,7 @@ Prints, with weights in units normalised so that the twelve groups sum to 1032, 
 script normalises; decision k = 0 is the 480 group (X11), k = 11 the last 1 (X0):
   werr_K_units         weight of decision K minus its nominal, units (K = 0 .. 11)
   werr_max_pct         largest |error| / nominal of the twelve groups, %
-  wa_units, wb_units   offset halves A and B, same units (nominal 64)
+  wa_units, wb_units   offset halves A and B, same units (nominal 63.5 and 64)
   ct_cu                Ct/Cu = 2 Vref 1032 / (sum of the twelve steps), Vref = VREFP - VREFN
   code_mv              one code 2u, mV
   swing_err_pct        full swing (the twelve groups from all 0 to all 1) against the sum of
@@ -44,7 +44,8 @@ def main():
     errs = [w - n for w, n in zip(r["weights"], wm.UNITS)]
     for k, (w, n) in enumerate(zip(r["weights"], wm.UNITS)):
         print(f"# decision {k:2d} ({wm.GROUP_PINS[k]:>3}): {w:9.4f} units, nominal {n}")
-    print(f"# offset halves: A {r['wa']:.4f}, B {r['wb']:.4f} units, nominal {wm.HALF_UNITS}")
+    print(f"# offset halves: A {r['wa']:.4f}, B {r['wb']:.4f} units, nominal "
+          f"{wm.HALF_NOMINAL['A']:g} and {wm.HALF_NOMINAL['B']:g}")
     print(f"# held top-plate difference {r['held_mv']:.4f} mV; levels settled to "
           f"{r['settle_ppm']:.1f} ppm of their steps")
     for k, e in enumerate(errs):

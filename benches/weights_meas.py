@@ -26,14 +26,18 @@ from that level (settle_ppm, the worst level). A slow tail stays on the largest 
 comparator's tail node floats while CMPCK is low and charges through the input pair.
 
 Weights in units, normalised as the trim script normalises (the twelve sum to 1032):
-  w_k = 1032 * step_k / sum_j step_j; the halves A and B in the same units (nominal 64);
+  w_k = 1032 * step_k / sum_j step_j; the halves A and B in the same units (nominal 63.5 and 64);
   Ct/Cu = 2 * Vref * 1032 / sum_j step_j with Vref = VREFP - VREFN; one code 2u = sum_j / 1032.
 
 Numerics: maximum time step 2 ns, since the figures are settled DC levels and the levels are
 static; 0.5 ns gave the same weights within 0.0002 unit (schematic array, ss_cold). Gear
 integration: the trapezoidal rule rings on the held levels (2 ns period, 20 uV peak to peak);
-both gave the same weights within 0.0003 unit. reltol 1e-5: at 1e-4 the weights moved by up
-to 0.0024 unit (tt).
+both gave the same weights within 0.0003 unit. reltol 1e-4: on the extracted array it gives
+every figure the weights bench prints (weights, halves, Ct/Cu, settling, swing) to the last
+digit printed by 1e-5, at tt and at ss_cold, in 37 and 46 s of CPU against about 50 (`signoff
+sim signoff/zeboc.toml weights --corner tt --samples 0 -j 1`, and --corner ss_cold, on commit
+2400a3f with only RELTOL changed, a shared machine); on the schematic array 1e-4 had moved the
+weights by up to 0.0024 unit (tt), so 1e-5 was used before the array was drawn.
 
 Also read: delvto of the comparator's input device XM1 (nfet_01v8_lvt in zeboc_cmp),
 @m.xcore.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto], which the benches that run the model
@@ -51,7 +55,9 @@ UNITS = zr.UNITS                                          # decision k = 0 .. 11
 GROUP_PINS = [f"X{11 - k}" for k in range(12)]            # decision k is X[11 - k]
 HALF_PINS = ["XA", "XB"]
 PINS = GROUP_PINS + HALF_PINS
-HALF_UNITS = 64                                           # each offset half
+# each offset half in the trim's units: P's A has 63 units and N's 64, so A injects 63.5
+# (a half-integer injection, layout/zeboc_cdac.tcl); B has 64 on each side
+HALF_NOMINAL = {"A": 63.5, "B": 64.0}
 SAMPLED = {p: 0 for p in PINS}                            # X = 1000_0110_0100, XA = 1, XB = 0
 SAMPLED.update({"X11": 1, "X6": 1, "X5": 1, "X2": 1, "XA": 1})
 UNITS_SUM = sum(UNITS)                                    # 1032
@@ -63,7 +69,7 @@ T_LEVEL = 100e-9          # each level
 T_WIN = 20e-9             # mean over the last 20 ns of a level
 T_EDGE = 0.2e-9
 T_MAX = 2e-9              # maximum time step
-RELTOL = 1e-5
+RELTOL = 1e-4
 METHOD = "gear"
 DELVTO_DEV = "m.xcore.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt"
 DAT = "weights.dat"

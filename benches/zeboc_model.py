@@ -74,7 +74,7 @@ SOURCES = [os.path.join(ROOT, "model", "zeboc_model_tb.sv"),
 def nominal_params(ct_cu=1220.0, cn=0.19e-3, sn=0.05e-3, vos=0.0, noise=1, seed=1):
     """The design's values: unit hold gain, nominal weights and offset halves."""
     p = {"g": 1.0, "o": 0.0, "h2": 0.0, "h3": 0.0, "sn": sn, "ct_cu": ct_cu,
-         "wa": 64.0, "wb": 64.0, "vos": vos, "cn": cn, "noise": noise, "seed": seed}
+         "wa": 63.5, "wb": 64.0, "vos": vos, "cn": cn, "noise": noise, "seed": seed}
     for k, u in enumerate(UNITS):
         p[f"w{k}"] = float(u)
     return p
@@ -289,11 +289,10 @@ def odc_record(run_dir, params, path, seed=None, n=TRIM_N, vmax=TRIM_VMAX, tag="
     return n
 
 
-def trim(run_dir, record, words_path=None):
-    """The production trim script on a record; return its twelve words. A refusal, a fault of
-    the script or a missing tclsh stops the caller with the script's messages."""
-    os.makedirs(run_dir, exist_ok=True)
-    words_path = words_path or os.path.join(run_dir, os.path.basename(record) + ".words")
+def run_trim(record, words_path):
+    """One run of the production trim script on a record; its log (exit status, stdout,
+    stderr) goes beside the words. Returns the completed process; a missing tclsh stops the
+    caller."""
     try:
         res = subprocess.run(["tclsh", os.path.join(ROOT, "trim", "odc_trim.tcl"), record,
                               words_path], capture_output=True, text=True)
@@ -301,6 +300,12 @@ def trim(run_dir, record, words_path=None):
         zr.die("tclsh not found: the trim script cannot run")
     with open(words_path + ".log", "w") as fh:
         fh.write(f"exit status {res.returncode}\n--- stdout\n{res.stdout}--- stderr\n{res.stderr}")
+    return res
+
+
+def read_words(res, record, words_path):
+    """The twelve words of a run that gave them; anything else stops the caller with the
+    script's messages."""
     if res.returncode != 0:
         zr.die(f"the trim script gave no words (exit {res.returncode}) on {record}:\n"
                + res.stderr.strip())
@@ -310,24 +315,27 @@ def trim(run_dir, record, words_path=None):
     return words
 
 
+def trim(run_dir, record, words_path=None):
+    """The production trim script on a record; return its twelve words. A refusal, a fault of
+    the script or a missing tclsh stops the caller with the script's messages."""
+    os.makedirs(run_dir, exist_ok=True)
+    words_path = words_path or os.path.join(run_dir, os.path.basename(record) + ".words")
+    return read_words(run_trim(record, words_path), record, words_path)
+
+
 def trim_report(run_dir, record, words_path=None, refusal_ok=False):
     """trim(), and the fit's delta and residual rms (LSB) as the script printed them. With
     refusal_ok, a refusal (exit status 1 with the script's refusal message) returns (None,
     messages, None) instead of stopping the caller; a fault of the script still stops it."""
+    os.makedirs(run_dir, exist_ok=True)
     words_path = words_path or os.path.join(run_dir, os.path.basename(record) + ".words")
-    if refusal_ok:
-        res = subprocess.run(["tclsh", os.path.join(ROOT, "trim", "odc_trim.tcl"), record,
-                              words_path], capture_output=True, text=True)
-        with open(words_path + ".log", "w") as fh:
-            fh.write(f"exit status {res.returncode}\n--- stdout\n{res.stdout}"
-                     f"--- stderr\n{res.stderr}")
-        refused = [l for l in res.stderr.splitlines() if l.startswith("odc_trim: refused: ")]
-        if res.returncode == 1 and refused:
-            return None, refused, None
-    words = trim(run_dir, record, words_path)
-    log = open(words_path + ".log").read()
-    m1 = re.search(r"^delta = (\S+) LSB", log, re.M)
-    m2 = re.search(r"^residual_rms = (\S+) LSB", log, re.M)
+    res = run_trim(record, words_path)
+    refused = [l for l in res.stderr.splitlines() if l.startswith("odc_trim: refused: ")]
+    if refusal_ok and res.returncode == 1 and refused:
+        return None, refused, None
+    words = read_words(res, record, words_path)
+    m1 = re.search(r"^delta = (\S+) LSB", res.stdout, re.M)
+    m2 = re.search(r"^residual_rms = (\S+) LSB", res.stdout, re.M)
     if not m1 or not m2:
         zr.die(f"the trim script printed no delta or residual ({words_path}.log)")
     return words, float(m1.group(1)), float(m2.group(1))

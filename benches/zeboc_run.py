@@ -77,6 +77,8 @@ def compile_logic(run_dir, words=NOMINAL_WORDS, trim_mode=0, name="zeboc_logic.v
 # crosses VDD/2 rising at 62.5 ns * n (0.12 V/ns there) gives the logic the same edges as a
 # pulse. A pulse source is not used: its breakpoints, meeting d_cosim's own event breakpoints,
 # stop ngspice with "timestep too small" (doc/failures.md).
+# the comparator input device of the whole converter (delvto printed to show the mismatch draw)
+DELVTO_DEV = "m.xadc.xcore.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt"
 CLOCK = "Vclk clk 0 sin({vdd/2} 1.2 16meg 0 0 0)"
 
 
@@ -97,6 +99,58 @@ def deck_head(c, title):
 
 def pwl(points):
     return "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
+
+
+# The whole converter converting DC levels (adc_ramp, odc_levels): PD high from t = 0, falling
+# between the clock edges at 62.5 and 125 ns; the reset synchroniser's output rises at the next
+# rising edge (125 ns) and cycle 0 of the first conversion begins one edge later (187.5 ns).
+T_PD = 100.3e-9
+CM = 0.9                              # input common mode, V
+T_STEP_BEFORE = 479.7e-9              # an input step comes this long before its track phase
+
+
+def first_sample_start():
+    """Start of the first conversion (cycle 0) after PD falls at T_PD; the benches check every
+    code's sample time against this frame and fail if the logic differs."""
+    return (int(T_PD / T_CLK) + 1) * T_CLK + T_CLK
+
+
+def level_deck(c, title, levels, period, t_max, save, dat, vectors, tag):
+    """Deck text: the converter (deck_head) with PD released at T_PD and the input (50 ohm a
+    side, CM 0.9 V) at levels[n] V differential for the sample that starts at
+    first_sample_start() + n * period. Each level after the first is applied T_STEP_BEFORE
+    ahead of its track phase, in the previous sample's last conversion, off the clock edges, so
+    that no source breakpoint meets a logic event. The run ends 2.5 cycles after the last
+    sample's period. `save` and `vectors` are node lists for `save` and for `wrdata` into `dat`;
+    the comparator input device's delvto is echoed as `<tag>_delvto_v` (design review F2)."""
+    t_first = first_sample_start()
+    pts_p, pts_n = [], []
+    for n, v in enumerate(levels):
+        if n == 0:
+            pts_p, pts_n = [(0.0, CM + v / 2)], [(0.0, CM - v / 2)]
+            continue
+        t_change = t_first + n * period - T_STEP_BEFORE
+        pts_p += [(t_change, pts_p[-1][1]), (t_change + 1e-9, CM + v / 2)]
+        pts_n += [(t_change, pts_n[-1][1]), (t_change + 1e-9, CM - v / 2)]
+    t_stop = t_first + len(levels) * period + 2.5 * T_CLK
+    return deck_head(c, title) + "\n".join([
+        f"Vpd pd 0 pwl(0 {{vdd}} {T_PD:.5e} {{vdd}} {T_PD + 0.2e-9:.5e} 0)",
+        f"Vsp srcp 0 {pwl(pts_p)}",
+        f"Vsn srcn 0 {pwl(pts_n)}",
+        "Rsp srcp vinp 50",
+        "Rsn srcn vinn 50",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(save),
+        f"tran 0.1n {t_stop:.4e} 0 {t_max:.1e}",
+        f"let dvt = @{DELVTO_DEV}[delvto]",
+        f"echo {tag}_delvto_v = $&dvt",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {dat} " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]) + "\n"
 
 
 CODE_RE = re.compile(r"ZEBOC_CODE t_sample_ns=(\S+) t_valid_ns=(\S+) dout=(\d+) d=([0-9a-fA-FxXzZ]+) pol=(\S+)")

@@ -83,14 +83,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 0 0 0 {name=CP0 model=cap_mim_m3_1 W=1 L=
 C {devices/lab_pin.sym} 1760 -30 0 0 {name=l122 lab=TOPP}
 C {devices/lab_pin.sym} 1760 30 0 0 {name=l123 lab=BP0}
 T {1 units: group x0, weight 1 (1.0 um unit, 2.65 fF tt)} 1780 -10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 0 0 0 {name=CPA model=cap_mim_m3_1 W=1 L=1 MF=64 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 0 0 0 {name=CPA model=cap_mim_m3_1 W=1 L=1 MF=63 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l124 lab=TOPP}
 C {devices/lab_pin.sym} 1920 30 0 0 {name=l125 lab=BPA}
-T {offset half A: 64 units = 1/16 FS at 2u per unit step} 1940 -10 0 0 0.15 0.15 {}
+T {offset half A: 63 units on this side, 64 on N: injection (63 + 64 + 64 + 64)/2 = 127.5 LSB, about 1/16 FS} 1940 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 0 0 0 {name=CPB model=cap_mim_m3_1 W=1 L=1 MF=64 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {devices/lab_pin.sym} 2080 -30 0 0 {name=l126 lab=TOPP}
 C {devices/lab_pin.sym} 2080 30 0 0 {name=l127 lab=BPB}
 T {offset half B: 64 units, mirror of A} 2100 -10 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 0 0 0 {name=CPV model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
+C {devices/lab_pin.sym} 2240 -30 0 0 {name=l156 lab=TOPP}
+C {devices/lab_pin.sym} 2240 30 0 0 {name=l157 lab=VSS}
+T {64th unit of A, bottom plate on VSS: a half-integer injection lets the trim determine the weight-1 word; TOPP keeps its 1160 Cu} 2260 -10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CN11 model=cap_mim_m3_1 W=1 L=1 MF=480 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L mult=@MF m=@MF"}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l128 lab=TOPN}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l129 lab=BN11}
@@ -148,5 +152,5 @@ C {devices/lab_pin.sym} 2080 270 0 0 {name=l154 lab=TOPN}
 C {devices/lab_pin.sym} 2080 330 0 0 {name=l155 lab=BNB}
 T {offset half B: 64 units, mirror of A} 2100 290 0 0 0.15 0.15 {}
 T {Top-plate wiring, the VSS shield and the dummy ring are in the layout only (layout/zeboc_cdac.tcl): their capacitance comes from the extracted array.} 2450 580 0 0 0.2 0.2 {}
-T {Per side 1032 + 128 units = 1160 Cu (3.07 pF tt). With switches, comparator and wiring Ct/Cu is about 1190 to 1230: one code 2u = 1.63 to 1.68 mV, range +-516 codes = +-0.84 to +-0.87 V (F5).} -400 -600 0 0 0.2 0.2 {}
+T {Per side 1032 + 128 units = 1160 Cu (3.07 pF tt); on P one unit of A has its bottom plate on VSS. With switches, comparator and wiring Ct/Cu is about 1190 to 1230: one code 2u = 1.63 to 1.68 mV, range +-516 codes = +-0.84 to +-0.87 V (F5).} -400 -600 0 0 0.2 0.2 {}
 T {One instance per group with mult = units: the kit scales a group's mismatch by 1/sqrt(units). Dummy ring units (both plates on VSS) are in the layout only.} -400 -560 0 0 0.2 0.2 {}

@@ -5,7 +5,14 @@
 #
 # Per side twelve groups of 480 256 136 72 40 22 12 6 4 2 1 1 units plus the offset halves A and
 # B of 64 units; each unit one 1.0 x 1.0 um sky130_fd_pr__cap_mim_m3_1 (ZEBOC architecture,
-# sections 1 and 6). The P and N units share one array of 58 columns by 40 rows:
+# sections 1 and 6), except that P's half A has 63 units: one of its 64 places is a VSS unit,
+# drawn as every unit on TOPP but with its bottom plate on VSS. The offset double conversion's
+# injection is then (63 + 64 + 64 + 64) / 2 = 127.5 units: with a whole number (128 with
+# 64-unit halves) both conversions of a pair see the same fraction of a unit and the trim
+# cannot determine the weight-1 word; half a unit makes the weight-1 decision differ between
+# them. In normal mode XA = 1 holds P's A plates on VREFN = 0 V, so the VSS unit changes
+# only the trim's "+" step; TOPP's capacitance and the array's geometry stay as they were.
+# The P and N units share one array of 58 columns by 40 rows:
 #   - the rows are in three blocks, P rows 0-9, N rows 10-29, P rows 30-39, so both sides
 #     have their centroid at the array centre and only two row boundaries put a P top-plate
 #     strip beside an N one (P and N rows alternating put 86 fF between TOPP and TOPN, which
@@ -26,7 +33,11 @@
 #   - a met2 sheet on VSS covers the whole array between the met1 tracks and everything on the
 #     top-plate net, open only around the stubs, which lie under their own plate.
 # Every unit of the array sees the same stub, slot, plate and strip; only the track its via1
-# lands on differs. Ports are labelled on metal in this cell with the schematic's names.
+# lands on differs. The VSS unit (V, "PV" in the map) is the P-side A unit nearest the array
+# centre, so that it moves A's centroid least (1.0 um) and carries a middle unit's wiring (an
+# end unit carries from 24 aF less to 124 aF more); it has no slot, via1 or landing: its stubs
+# and via2s land on the VSS sheet. Its row keeps the A track for the row's other A units.
+# Ports are labelled on metal in this cell with the schematic's names.
 #
 # A caller may set `out` (the GDS written), `ncol` and `plan` (a smaller array) before sourcing.
 
@@ -195,6 +206,21 @@ foreach s {P N} {
     }
 }
 
+# The VSS unit: of the P-side A units, the one nearest the centre (the first found in row
+# then column order among equals).
+set vss {}
+set dmin 1e30
+for {set r 0} {$r < $nrow} {incr r} {
+    if {[side $r] ne "P"} continue
+    for {set c 0} {$c < $ncol} {incr c} {
+        if {$unit($c,$r) ne "A"} continue
+        set d [expr {hypot(($c - ($ncol - 1) / 2.0) * $px, ($r - ($nrow - 1) / 2.0) * $py)}]
+        if {$d < $dmin - 1e-6} {set dmin $d; set vss [list $c $r]}
+    }
+}
+if {$vss eq {}} {error "the plan has no P-side unit of group A"}
+set unit([lindex $vss 0],[lindex $vss 1]) V
+
 # ---------------------------------------------------------------------------------------------
 # Extents. The ring occupies column -1 and ncol, row -1 and nrow.
 set x0 [expr {-$px - 0.14}]
@@ -213,9 +239,11 @@ set xs1 [expr {$xm1 + 0.40}]
 # under it from its last unit to its bus.
 rect m2 $xs0 $y0 $xs1 $y1
 
-# Slots around the stubs of the active units (before any via2 is painted).
+# Slots around the stubs of the active units (before any via2 is painted); none round the VSS
+# unit, whose stubs are part of the sheet.
 for {set r 0} {$r < $nrow} {incr r} {
     for {set c 0} {$c < $ncol} {incr c} {
+        if {$unit($c,$r) eq "V"} continue
         set x [expr {$c * $px}]; set y [expr {$r * $py}]
         hole m2 [expr {$x - 0.13}] [expr {$y + 0.76}] [expr {$x + 1.13}] [expr {$y + 2.32}]
         hole m2 [expr {$x - 0.13}] [expr {$y - 1.32}] [expr {$x + 1.13}] [expr {$y + 0.24}]
@@ -239,7 +267,8 @@ for {set r -1} {$r <= $nrow} {incr r} {
     }
 }
 
-# Active units: both stubs, and a via1 onto the track of the unit's group.
+# Active units: both stubs, and a via1 onto the track of the unit's group. The VSS unit gets the
+# same stubs and via2s, on the sheet, and no via1; `here` leaves it out (V is not in nets).
 for {set r 0} {$r < $nrow} {incr r} {
     set s [side $r]
     set here {}
@@ -251,12 +280,13 @@ for {set r 0} {$r < $nrow} {incr r} {
     set rownets($r) $here
     for {set c 0} {$c < $ncol} {incr c} {
         set x [expr {$c * $px}]; set y [expr {$r * $py}]
-        set t [lsearch $here $unit($c,$r)]
-        set yt [expr {$y + [ty $t $r]}]
         rect m2   [expr {$x + 0.15}] [expr {$y + 1.04}] [expr {$x + 0.85}] [expr {$y + 2.04}]
         rect m2   [expr {$x + 0.15}] [expr {$y - 1.04}] [expr {$x + 0.85}] [expr {$y - 0.04}]
         rect via2 [expr {$x + 0.53}] [expr {$y + 1.11}] [expr {$x + 0.81}] [expr {$y + 1.39}]
         rect via2 [expr {$x + 0.53}] [expr {$y - 0.39}] [expr {$x + 0.81}] [expr {$y - 0.11}]
+        if {$unit($c,$r) eq "V"} continue
+        set t [lsearch $here $unit($c,$r)]
+        set yt [expr {$y + [ty $t $r]}]
         rect m1   [expr {$x + 0.16}] [expr {$yt - 0.13}] [expr {$x + 0.48}] [expr {$yt + 0.13}]
         rect via1 [expr {$x + 0.19}] [expr {$yt - 0.13}] [expr {$x + 0.45}] [expr {$yt + 0.13}]
         lappend reach($r,$unit($c,$r)) [expr {$x + 0.32}]
@@ -362,13 +392,29 @@ pin VSS m2 [expr {$xmid - 1.0}] $ypin [expr {$xmid + 1.0}] [expr {$ypin + 0.60}]
 
 # ---------------------------------------------------------------------------------------------
 select top cell
+foreach s {P N} {
+    foreach g {A B} {set n($s$g) 0}
+    set n(${s}V) 0
+    set n($s) 0
+}
+foreach key [array names unit] {
+    lassign [split $key ,] c r
+    set s [side $r]; set g $unit($key)
+    if {$g in {A B V}} {incr n($s$g)}
+    if {$g ne "V"} {incr n($s)}
+}
 puts "zeboc_cdac: [llength [array names unit]] units in $ncol x $nrow plus the dummy ring"
+foreach s {P N} {
+    puts "zeboc_cdac: $s side $n($s) active units, A $n(${s}A), B $n(${s}B), on VSS $n(${s}V)"
+}
+puts "zeboc_cdac: VSS unit at column [lindex $vss 0], row [lindex $vss 1]"
 puts [format "zeboc_cdac: %.2f x %.2f um (array with its ring %.2f x %.2f um)" \
     [expr {$xr - $xl}] [expr {$y1 - $ypin}] [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 file mkdir [file dirname $out]
 # The placement beside the GDS, one line a row from the top: side and group of every unit.
 set f [open [file rootname $out].map w]
-puts $f "# zeboc_cdac placement (layout/zeboc_cdac.tcl): $ncol columns x $nrow rows, top row first"
+puts $f "# zeboc_cdac placement (layout/zeboc_cdac.tcl): $ncol columns x $nrow rows, top row first;\
+    side P or N, then group 11 .. 0, A or B; PV: the VSS unit"
 for {set r [expr {$nrow - 1}]} {$r >= 0} {incr r -1} {
     set line {}
     for {set c 0} {$c < $ncol} {incr c} {lappend line [side $r]$unit($c,$r)}

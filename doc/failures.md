@@ -297,8 +297,17 @@ each group's weight error from wiring, limit 0.05 unit, F10) on each version of 
   noise seeds: all eight accepted, w10 0.975 to 1.015 (against 5 of 8 accepted, 0.80 to 1.14, with
   64-unit halves). So a half-integer injection is the fix; it needs the array to carry a
   fractional offset half (for instance 64 units plus two units in series on one side), a change
-  of the drawn array that is not made yet.
-- Left open: the rows that need trim words (sndr, inl, model_agreement, dnl, sfdr, codes_hit)
-  have no value where the trim refuses (signoff/pending). The refusal rule stays as the
-  architecture sets it (section 5): widening it for word 10 would let the trim pass parts
-  whose weight-1 word it has not measured.
+  of the drawn array (made as attempt 4, with one unit fewer on one side instead).
+- The refusal rule stays as the architecture sets it (section 5): widening it for word 10 would
+  let the trim pass parts whose weight-1 word it has not measured.
+- Fix (attempt 4, the array): P's offset half A has 63 units; its 64th unit stays in place on
+  TOPP with its bottom plate on the VSS sheet (layout/zeboc_cdac.tcl, the P-side A unit nearest
+  the centre; cells/zeboc_cdac.sch), so the injection is (63 + 64 + 64 + 64) / 2 = 127.5 units.
+  In normal mode XA = 1 holds that half on VREFN = 0 V, so nothing else moves: the twelve
+  weights came out the same to 4 decimals (weights bench, tt), the array still ends SIGNOFF PASS.
+  The model bench on the new array (`signoff sim signoff/zeboc.toml model --corner ss_hot
+  --samples 0 -j 1`, and `python3 benches/model.py` in run folders with the headers of draws 12,
+  29 and 30 at tt, on the working tree after commit 2400a3f): all four accepted, word 10 = 16
+  (fitted 0.998 to 1.002 unit), delta 127.52 to 127.58, SNDR 59.95 (ss_hot), 60.07, 60.22,
+  60.14 dB, no missing code; the same draws as before (delvto of the comparator's input device
+  equal).

@@ -30,7 +30,7 @@ included. Every line is one of three kinds; any other line (an empty line too) i
 - A comment: its first character is `#`. Ignored.
 - A data line, one held sample: `+ P - M` or `+ P - M LEVEL`, fields separated by one space, no
   space before the first or after the last. P is the twelve raw decisions of the conversion with
-  +64 units injected (POL = 1), M those of the conversion with -64 units (POL = 0) of the same
+  +63.5 units injected (POL = 1), M those of the conversion with -64 units (POL = 0) of the same
   held sample; each is exactly twelve characters `0` or `1`, decision 0 (the 480 group) first,
   decision 11 (the last unit) last. LEVEL, optional, is the ramp level of the sample in volts
   (differential), a decimal number as `[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?`; the script only
@@ -56,9 +56,11 @@ first.
 ## The fit
 
 Units are nominal LSB: one step of a weight-1 group. For pair i, e_ik = d+_ik - d-_ik. With
-correct weights, sum_k e_ik w_k = delta for every pair, delta being about 128 (the two
-injections). A pair is dropped as saturated when either conversion's twelve decisions are all 1
-or all 0. The unknowns are w_0 .. w_9 and delta; w_11 = 1 (nominal, exempt: second review of the
+correct weights, sum_k e_ik w_k = delta for every pair, delta being about 127.5 (the two
+injections, 63.5 + 64: the drawn array's half-integer injection, which leaves the weight-1
+decision different between the two conversions of a pair; an integer delta would leave w_10
+undetermined, see "Limits of the method" below). A pair is dropped as saturated when either
+conversion's twelve decisions are all 1 or all 0. The unknowns are w_0 .. w_9 and delta; w_11 = 1 (nominal, exempt: second review of the
 plan, case 2) and w_10 = 1031 - sum_{k<10} w_k (the sum rule).
 
 1. First pass: the plain equation sum_k e_ik w_k = delta by least squares (normal equations,
@@ -167,7 +169,10 @@ removes the end-line requirement; the tests must then fail.
   10 (weight 1) then takes the same value in both conversions of every pair (the two samples lie
   exactly 128 units apart), so nothing in the record determines its weight. A real part has
   comparator and sampling noise and weights off the integers; a model run used for the trim
-  should keep its noise on.
+  should keep its noise on. With 64-unit halves on both sides the delta was 128.04, and with this
+  design's small comparator noise (0.09 LSB) the fitted w_10 spread from 0.80 to 1.09 and the
+  script refused about one part in ten (Design failures, note 19). The drawn array therefore has
+  63 units in P's half A (delta 127.5).
 - The residual limit does not hold the comparator to its noise limit: with nominal weights,
   delta 128.5 and seed 7 (`gen_records.py --inj 64.25 64.25 --seed 7 --noise N`), the residual
   was 0.649 LSB at 0.5 LSB rms of noise, 0.734 at 0.6 (accepted) and 0.813 at 0.7 (refused, word
