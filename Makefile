@@ -1,6 +1,7 @@
 # ZEBOC: make ramp (the main job: the 8-level ramp at typical, on transistors) and make test
-# (what CI runs: netlists and the array's layout rebuilt, the array's sign-off run, the whole
-# converter's sign-off run with the logic bench among its benches, and the open list).
+# (what CI runs: netlists, the array's layout and the logic's gate netlist rebuilt, the array's
+# sign-off run, the whole converter's sign-off run with the logic bench among its benches, and
+# the open list).
 SHELL := /bin/bash
 LEAVES := zeboc_tg zeboc_cdac zeboc_drv zeboc_cmp
 BUILT  := $(LEAVES:%=build/netlists/%.spice)
@@ -52,7 +53,7 @@ ramp: built-netlists layout model
 
 # Two sign-off runs: the drawn array alone (DRC, LVS, extraction, its wiring row), then the
 # whole converter. Both run whatever the first gives; make fails if either fails.
-test: built-netlists layout model
+test: built-netlists layout model flow
 	@rc=0; \
 	signoff run signoff/cdac.toml || rc=1; \
 	python3 tools/timed.py signoff run signoff/zeboc.toml || rc=1; \
@@ -62,6 +63,10 @@ test: built-netlists layout model
 
 clean:
 	rm -rf build
+
+# The logic's gate netlist (make flow: ORFS, flow/flow.mk): the flow bench reads its report, the
+# power and pd benches simulate its netlist.
+include flow/flow.mk
 
 # Datasheet plots from the last `make test` run's folders (needs matplotlib).
 plots:

@@ -12,14 +12,23 @@ model_agreement). Input common mode 0.9 V, each input through 50 ohm.
 4. The transistor run with those words compiled into the logic.
 
 Transistor run: power-down for 100 ns, release, one warm-up conversion at 0 V, then the 10
-levels: about 12.2 us of transient in one ngspice run (one thread), maximum time step
-T_MAX = 0.5 ns.
+levels: about 11.3 us of transient in one ngspice run (one thread), maximum time step
+T_MAX = 0.5 ns. At a mismatch draw the two ends +-0.8 V are left out (9.3 us): they serve only
+range_ok, a row judged at the corners, where the range moves with the cap corners; mismatch
+moves it by nothing that shows (Ct/Cu 1220.03 to 1220.18 over the 30 draws at tt against
+1220.09 at tt, the model bench in bash .ci/run on a clean clone of commit 2126be6).
 Before and after (signoff sim signoff/zeboc.toml adc_ramp --corner tt --samples 0 -j 1, extracted
 array, on the tree of the commit that sets it, the machine shared with other runs):
   0.1 ns: 13.4 CPU-minutes; 0.5 ns: 4.3 CPU-minutes. The codes agree at 8 of the 11 levels and
   differ by one code at 0 V and +-0.1 V, which lie within a fraction of a code of a threshold
   (offset -0.5 code): inl_untrimmed_lsb 0.571 at 0.1 ns, 0.429 at 0.5 ns. A DC level does not
   care where its sample instant falls, which moves by up to 0.4 ns at 0.5 ns; a sine would.
+  1 ns (tt, commit 2400a3f): inl_lsb 3.000 and model_err_lsb 2.000 against 0.857 and 1.000, and
+  more CPU (393 against 326 s), the steps rejected at the comparator's regeneration: not used.
+  Device bypass (`.option bypass=1` in zeboc_run.deck_head), on commit 2126be6 with only these settings changed, side by side with the commit's own run on the same machine load: the codes of 8 of
+  the 11 levels the same, three one code apart (-0.8, -0.7 and -0.5 V, each within a code of a
+  threshold), inl_lsb 1.000 against 0.857, model_err_lsb 1.000 for both; 269 against 299 s of
+  CPU for the whole command. KLU (the default solver's codes within a code) took more CPU.
 
 Prints:
   inl_lsb            largest distance of a ramp level's corrected code (trimmed words) from the
@@ -29,7 +38,8 @@ Prints:
   inl_untrimmed_lsb  inl_lsb for nominal words (16 w), the codes recomputed from the raw
                      decisions D of the same run (the words change only the correction, not the
                      search): the project's row `convert`
-  range_ok           1 when -0.8 V and +0.8 V convert unsaturated and in order (trimmed codes)
+  range_ok           1 when -0.8 V and +0.8 V convert unsaturated and in order (trimmed codes);
+                     at the corners only
   lsb_mv, offset_lsb one code (from the +-0.7 V codes) and the 0 V-interpolated code against 512
   delvto_tran_v, delvto_params_v   the comparator input device's delvto in the transistor run
                      and in the parameter decks (F2); the bench fails if they differ
@@ -49,13 +59,22 @@ import zeboc_model as zm  # noqa: E402
 import zeboc_run as zr  # noqa: E402
 
 RAMP = [-0.7, -0.5, -0.3, -0.1, 0.1, 0.3, 0.5, 0.7]
-LEVELS = [0.0, -0.8] + RAMP + [0.8]          # the first is the warm-up conversion
+ENDS = [-0.8, 0.8]
+LEVELS = [0.0, ENDS[0]] + RAMP + [ENDS[1]]    # at a corner; the first is the warm-up conversion
+LEVELS_DRAW = [0.0] + RAMP                    # at a mismatch draw (see the header)
 T_MAX = 0.5e-9     # maximum time step (see the header)
 TRIM_SEED = 101    # noise seed of the model's trim ramp, fixed
 
 
+def is_draw(c):
+    """True at a mismatch draw: signoff's header switches the kit's mismatch on."""
+    text = open(c.header).read()
+    return re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*1\s*$", text, re.M | re.I) is not None
+
+
 def main():
     c = zr.Corner()
+    levels = LEVELS_DRAW if is_draw(c) else LEVELS
     zm.configure(build_dir=os.path.join(zr.ROOT, "build", "model"))
     params = core_params.measure(c, harmonics=False)
     mp = zm.from_core(params, harmonics=False)
@@ -70,8 +89,8 @@ def main():
         for m in delta:
             print(f"# {m}")
         words = list(zr.NOMINAL_WORDS)
-    model_codes = zm.run_levels(c.dir, mp, words, LEVELS[1:], noise=False)
-    codes, delvto = transistor_codes(c, words)
+    model_codes = zm.run_levels(c.dir, mp, words, levels[1:], noise=False)
+    codes, delvto = transistor_codes(c, words, levels)
     print(f"delvto_tran_v = {delvto:.6e}")
     print(f"delvto_params_v = {params['delvto']:.6e}")
     if delvto != params["delvto"]:
@@ -79,7 +98,7 @@ def main():
                f"{params['delvto']:.6e} V in the parameter decks (design review F2)")
 
     untrimmed = [dout_from_d(code["d"], zr.NOMINAL_WORDS) for code in codes]
-    for n, (code, v) in enumerate(zip(codes, LEVELS)):
+    for n, (code, v) in enumerate(zip(codes, levels)):
         model = f"  model {model_codes[n - 1]:4d}" if n else ""
         print(f"# level {v:+.2f} V: DOUT {code['dout']:4d}  D {zr.raw_sum(code['d']):4d}  "
               f"nominal words {untrimmed[n]:4d}{model}  (sampled at {code['t_sample']*1e9:.1f} ns)")
@@ -88,20 +107,23 @@ def main():
     else:
         print("# trim words: " + " ".join(str(w) for w in words)
               + f" (delta {delta:.3f}, residual {resid:.3f} LSB)")
-    by_level = {v: n for n, v in enumerate(LEVELS) if n}
+    by_level = {v: n for n, v in enumerate(levels) if n}
     trimmed = [codes[by_level[v]]["dout"] for v in RAMP]
     nominal = [untrimmed[by_level[v]] for v in RAMP]
     modelled = [model_codes[by_level[v] - 1] for v in RAMP]
     inl, slope, offset = endpoint_inl(trimmed)
     inl_u, _, _ = endpoint_inl(nominal)
-    lo, hi = codes[by_level[-0.8]], codes[by_level[0.8]]
-    range_ok = int(0 < zr.raw_sum(lo["d"]) < zr.raw_sum(hi["d"]) < 1032
-                   and 0 < lo["dout"] < trimmed[0] and trimmed[-1] < hi["dout"] < 1023)
     if not refused:
         print(f"inl_lsb = {inl:.3f}")
         print(f"model_err_lsb = {max(abs(a - b) for a, b in zip(trimmed, modelled)):.3f}")
     print(f"inl_untrimmed_lsb = {inl_u:.3f}")
-    print(f"range_ok = {range_ok}")
+    if levels is LEVELS:
+        lo, hi = codes[by_level[ENDS[0]]], codes[by_level[ENDS[1]]]
+        range_ok = int(0 < zr.raw_sum(lo["d"]) < zr.raw_sum(hi["d"]) < 1032
+                       and 0 < lo["dout"] < trimmed[0] and trimmed[-1] < hi["dout"] < 1023)
+        print(f"range_ok = {range_ok}")
+    else:
+        print("# a mismatch draw: the ends +-0.8 V are converted at the corners only (range_ok)")
     print(f"lsb_mv = {1e3 / slope if slope > 0 else float('nan'):.4f}")
     print(f"offset_lsb = {offset:.2f}")
 
@@ -122,7 +144,7 @@ def dout_from_d(d, words):
     return min(max(((min(s, (1 << 18) - 1) + 8) >> 4) - 4, 0), 1023)
 
 
-def transistor_codes(c, words):
+def transistor_codes(c, words, levels):
     """The transistor run with the words compiled into the logic; its codes (one a level, the
     warm-up first) and the delvto of the comparator's input device."""
     zr.compile_logic(c.dir, words=words)
@@ -131,7 +153,7 @@ def transistor_codes(c, words):
     # the sample times the logic reports.
     t_first = zr.first_sample_start()
     deck = zr.level_deck(
-        c, "adc_ramp: whole converter, 8-level ramp and +-0.8 V", LEVELS, zr.T_CONV, T_MAX,
+        c, "adc_ramp: whole converter, 8-level ramp and +-0.8 V", levels, zr.T_CONV, T_MAX,
         save=["v(valid)", "v(trk)", "v(xadc.xcore.topp)", "v(xadc.xcore.topn)", "v(xadc.cmpck)",
               "v(xadc.cmpp)"],
         # a few nodes for the datasheet's conversion plot (tools/plots.py)
@@ -144,8 +166,8 @@ def transistor_codes(c, words):
     if not m:
         zr.die("ngspice printed no delvto for " + zr.DELVTO_DEV)
     codes = zr.parse_codes(text)
-    if len(codes) != len(LEVELS):
-        zr.die(f"expected {len(LEVELS)} codes, the logic printed {len(codes)}")
+    if len(codes) != len(levels):
+        zr.die(f"expected {len(levels)} codes, the logic printed {len(codes)}")
     # Each code's sample must fall in its own level's settled window.
     for n, code in enumerate(codes):
         start = t_first + n * zr.T_CONV

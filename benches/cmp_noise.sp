@@ -25,7 +25,7 @@ ZEBOC comparator input-referred noise (zeboc_cmp schematic)
 * Cross-check (seeded transient, S-curve): XT is clocked with a trrandom input noise source
 * (gaussian, held 100 ps, fixed seed) of one-sided PSD 2 T_int noise_pair^2, i.e. white noise
 * that gives noise_pair under the window model. 6 levels at offset + (-2, -1.2, -0.4, 0.4,
-* 1.2, 2) x noise_pair, 40 evaluations each; benches/cmp_noise_post.py fits the cumulative
+* 1.2, 2) x noise_pair, 20 evaluations each; benches/cmp_noise_post.py fits the cumulative
 * gaussian (maximum likelihood) and prints noise_check_mv = sqrt(sigma_fit^2 + noise_reset^2).
 * It checks the window model (T_int and the sinc^2 weighting) on the real, time-varying
 * circuit; it does not check the noise generation itself.
@@ -35,7 +35,12 @@ ZEBOC comparator input-referred noise (zeboc_cmp schematic)
 * the reset DP and DN are within 1 mV of VDD and 0.01 mV of each other (benches/cmp.sp).
 * Simulated: an op; offset bisection 16 runs of 40 ns (two evaluations each: -20 mV, then the
 * test level); one 40 ns run for T_int; one .noise (1 kHz to 100 GHz, 20 points a decade);
-* the S-curve, 6 runs of 810 ns (240 evaluations). 5.5 us of transient in all.
+* the S-curve, 6 runs of 410 ns (120 evaluations). 3.1 us of transient in all. With 40
+* evaluations a level (6 runs of 810 ns) the bench took 155 s of CPU at ss_cold (`signoff sim
+* signoff/zeboc.toml cmp_noise --corner ss_cold --samples 0 -j 1`, commit 2400a3f), with 20
+* 99 s (the same command on commit 2126be6 with this change); noise_check_mv 0.113 (the clean-
+* clone CI run of 2126be6) and 0.102 (a fit to 120 evaluations instead of 240: a spread about
+* 1.4 times as wide); noise_mv, the row's figure from .noise, the same.
 * Prints vthn_v, offset_mv, t_int_ns, gm_id, noise_pair_mv, noise_reset_mv, noise_mv,
 * c_int_ff (C above), and the post script scurve_sigma_mv, scurve_mu_mv, noise_check_mv and
 * check_ratio (noise_check_mv / noise_mv).
@@ -228,14 +233,14 @@ foreach kl -2 -1.2 -0.4 0.4 1.2 2
   alterparam vpre = $&lv
   alterparam vtest = $&lv
   reset
-  tran 50p 810n
-  if time[length(time)-1] < 809.9n
+  tran 50p 410n
+  if time[length(time)-1] < 409.9n
     echo "ERROR: transient stopped early"
     quit 1
   end
   let iev = 0
   let ones = 0
-  while iev < 40
+  while iev < 20
     let tsamp = 19.5n + 20n*iev
     meas tran de find v(outp) at=$&tsamp
     if de > $vhs
@@ -244,7 +249,7 @@ foreach kl -2 -1.2 -0.4 0.4 1.2 2
     let iev = iev + 1
   end
   let lvmv = 1e3*lv
-  echo "scurve: $&lvmv $&ones 40"
+  echo "scurve: $&lvmv $&ones 20"
   setplot const
   destroy all
 end

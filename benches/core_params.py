@@ -67,23 +67,33 @@ Decks, in the order measure() runs them (CPU: CPU_NOTE below):
       T_int: from the hold deck's evaluation nearest the threshold, CMPCK crossing VDD/2 to the
       mean of DP and DN crossing VDD - Vthn. No S-curve.
 4. hd (harmonics=True only): the track bench's method made short. -1 dBFS sine (0.713 V peak
-   differential) at 2007/4096 MHz (489.99 kHz), CMPCK low, X at the sampled state; 17 track
+   differential) at 2007/4096 MHz (489.99 kHz), CMPCK low, X at the sampled state; 9 track
    and hold cycles with the conversion's track phase (218.75 ns) and a hold of 36.35 ns, the
-   sample instants (TRK falling) 2 sixteenths of the input period apart, with one extra
-   sixteenth after the eighth, so that the 16 measured samples fall on the 16 phases
-   k/16 of the sine (the first cycle, from the operating point, is discarded). Held value
-   read 21.25 ns after TRK falls (as benches/track_post.py). DFT of the 16 ordered by phase:
+   sample instants (TRK falling) an eighth of the input period apart, so that the 8 measured
+   samples fall on the 8 phases k/8 of the sine (the first cycle, from the operating point, is
+   discarded). Held value read 21.25 ns after TRK falls (as benches/track_post.py). DFT of the
+   8 ordered by phase:
    sampler_hd2, sampler_hd3 in dBc; h2, h3 such that v_held = g v + h2 v^2 + h3 v^3 gives the
    same second and third harmonic amplitudes at 0.713 V, signed by each harmonic's phase
    against the phase that polynomial gives at the measured fundamental's phase; the phase
    left over is printed (0 = in line, 90 = quadrature, where the sign means little).
-   4.45 us of transient.
+   2.41 us of transient. Eight phases resolve the second and third harmonics; the fifth folds
+   onto the third's bin and the sixth onto the second's. In the track bench's 64 samples (bash
+   .ci/run on a clean clone of commit 2126be6) HD5 is at most -104.0 dBc (ss_cold, against HD3
+   -87.0), so it moves HD3 by at most 1.2 dB; HD6 is at most -114.0 dBc, and HD2 (-110 to -133
+   dBc) matters to nothing the model prints. With 16 phases (4.45 us) the deck took about twice
+   the CPU.
 
 Numerics. hold: gear, reltol 1e-4, maximum step 2 ns; against reltol 1e-5 and 1 ns (twice the
 CPU) g moved by 4e-6, o by 0.6 uV, the held levels by 3 uV, and the threshold by 0.09 mV, the
 size of its bracket (at tt the numerics decide an input of 0.02 mV either way). hd: reltol
 1e-4 as the track bench, maximum step 4 ns; against 1 ns (twice the CPU) HD3 moved 0.06 dB
-and h3 0.7 %.
+and h3 0.7 %. Both with device bypass (`.option bypass=1`); against the same decks without it
+(the model bench at tt, `signoff sim signoff/zeboc.toml model --corner tt --samples 0 -j 1`,
+on commit 2126be6 with only these settings changed, side by side with the commit's own run on the same machine load): g and o the same to 1e-6 and 0.03 uV, the threshold -0.021 against +0.062 mV
+(within its 0.085 mV bracket), HD2 -110.8 against -110.1 dBc, HD3 -86.81 against -86.96 dBc,
+the model's SNDR 60.242 against 60.259 dB; hold deck 28.5 s against 39.1 s, hd 25.1 against
+26.4 s.
 
 Against the other benches, at tt: benches/cmp_noise.sp (the comparator alone, ideal inputs)
 gives noise_mv 0.1478 (T_int 1.889 ns); here 0.1440 (T_int 1.981 ns, the top plates and their
@@ -143,7 +153,8 @@ M3 = "m.xcore.xcmp.xm3.msky130_fd_pr__nfet_01v8"
 F_IN = 2007 / 4096 * 1e6        # 489.99 kHz
 A_IN = 0.713                    # V peak differential (-1 dBFS)
 D_PH = 1 / (16 * F_IN)          # a sixteenth of the input period (127.55 ns)
-HD_STEPS = [-2] + list(range(0, 16, 2)) + list(range(17, 32, 2))   # TRK falls at s D_PH
+HD_STEPS = [-2] + list(range(0, 16, 2))          # TRK falls at s D_PH: phases k/8 of the sine
+N_HD = 8                                           # measured samples
 T_READ_HD = 21.25e-9            # held value read 21.25 ns after TRK falls (the track bench's)
 RELTOL_HD = 1e-4
 T_MAX_HD = 4e-9
@@ -248,7 +259,7 @@ def hold_deck(c, s, ct_cu):
         f"Cjp uinp xcore.topp {{{K_INJ:g}*{CU_EXPR}}}",
         f"Cjn uinn xcore.topn {{{K_INJ:g}*{CU_EXPR}}}",
         f"Vcu cu 0 {{1e15*{CU_EXPR}}}",
-        f".option reltol={RELTOL_HOLD:g} method=gear",
+        f".option reltol={RELTOL_HOLD:g} method=gear bypass=1",
     ]
     vec = ["v(xcore.topp)", "v(xcore.topn)", "v(srcp)", "v(srcn)", "v(trk)", "v(cmpck)",
            "v(cmpp)", "v(cmpn)", "v(xcore.xcmp.dp)", "v(xcore.xcmp.dn)", "v(xcore.xcmp.lp)",
@@ -362,7 +373,7 @@ def hd_deck(c, s):
         f"Bsn srcn 0 V={CM}-{A_IN / 2:.6g}*sin({arg})",
         "Rsp srcp vinp 50",
         "Rsn srcn vinn 50",
-        f".option reltol={RELTOL_HD:g}",
+        f".option reltol={RELTOL_HD:g} bypass=1",
     ]
     vec = ["v(xcore.topp)", "v(xcore.topn)", "v(srcp)", "v(srcn)", "v(trk)"]
     lines += control(vec, [f"tran 0.1n {s['stop']:.6e} 0 {T_MAX_HD:.1e}"]
@@ -568,22 +579,22 @@ def fold(deg):
 
 
 def hd_figures(c, s, path):
-    """DFT of the sixteen held samples ordered by phase (see the module's docstring)."""
+    """DFT of the eight held samples ordered by phase (see the module's docstring)."""
     import numpy as np
     col = read_dat(path, ["time", "v(xcore.topp)", "v(xcore.topn)"])
     t = col["time"]
     vd = col["v(xcore.topp)"] - col["v(xcore.topn)"]
-    y = np.full(16, np.nan)
+    y = np.full(N_HD, np.nan)
     for f_, st in zip(s["falls"], HD_STEPS):
         if st >= 0:                                   # st < 0: the warm-up sample
-            y[st % 16] = at(t, vd, f_ + T_READ_HD)
+            y[(st // 2) % N_HD] = at(t, vd, f_ + T_READ_HD)
     if np.isnan(y).any():
-        zr.die("the harmonic samples do not cover the sixteen phases")
+        zr.die("the harmonic samples do not cover the eight phases")
     Y = np.fft.fft(y)
-    amp = 2 * np.abs(Y[:4]) / 16
+    amp = 2 * np.abs(Y[:4]) / N_HD
     if not 0.95 < amp[1] / A_IN < 1.05 or int(np.argmax(amp[1:])) != 0:
         zr.die(f"the held sine's fundamental is {amp[1]:.4f} V against {A_IN} V at the input")
-    # B sin(theta + phi) puts 8 B exp(i(phi - pi/2)) in bin 1; the polynomial's terms at
+    # B sin(theta + phi) puts N_HD/2 B exp(i(phi - pi/2)) in bin 1; the polynomial's terms at
     # that phase: h2 v^2 -> -h2 A^2/2 cos(2(theta + phi)), h3 v^3 -> -h3 A^3/4 sin(3(...))
     phi = float(np.angle(Y[1])) + np.pi / 2
     c2 = Y[2] * np.conj(-np.exp(2j * phi))

@@ -6,6 +6,9 @@
 * the X edge (the driver's input side, the P-side inverter included) until the top-plate
 * difference stays within 0.25 LSB of its value 60 ns after the edge; 1 LSB = one code = the
 * 480 group's step / 480. Prints t_settle_ns (worst group and direction) and lsb_mv.
+* Maximum time step 100 ps: against 50 ps at ss_cold (`signoff sim signoff/zeboc.toml dac_settle
+* --corner ss_cold --samples 0 -j 1`, commit 2126be6 and its clean-clone CI run) t_settle_ns
+* 12.964 against 13.013 (the same group and edge, X10 rising), 123 s of CPU against about 210.
 .include cells/zeboc_core.spice
 
 XDUT vinp vinn vrefp vrefn vdd 0 trk 0
@@ -36,7 +39,7 @@ VB  xb  0 pwl(0 0 1775n 0 '1775n+tr' {vdd} 1837.5n {vdd} '1837.5n+tr' 0)
 .control
 set num_threads=1
 save v(xdut.topp) v(xdut.topn)
-tran 20p 1.9u 0 50p
+tran 20p 1.9u 0 100p
 let vd = v(xdut.topp) - v(xdut.topn)
 set wr_singlescale
 set wr_vecnames

@@ -10,9 +10,9 @@ TRK high for 200 ns, then low. CMPCK low throughout: the comparator stays in res
 no kickback in the measured steps (its input pair still loads the top plates). The control
 word starts at the sampled state X = 1000_0110_0100, XA = 1, XB = 0; 100 ns after TRK falls,
 each of X11..X0, XA, XB in turn is toggled away from its sampled value and back, each level
-held 100 ns (0.2 ns edges); then the twelve groups all at 0, all at 1, and back to the sampled
-state. Simulated length 3.4 us: 30 s of ngspice at one thread on the extracted array (2520
-unit instances), 12 s on the schematic array.
+held 60 ns (0.2 ns edges); then the twelve groups all at 0, all at 1, and back to the sampled
+state. Simulated length 2.14 us: about 23 s of ngspice at one thread on the extracted array
+(2521 unit instances); with 100 ns levels (3.4 us) it took about 32 s.
 
 A level's value is the mean top-plate difference over its last 20 ns. A pin's step is the
 level at x = 0 minus the level at x = 1, the mean of the toggling edge's and the return
@@ -37,7 +37,12 @@ every figure the weights bench prints (weights, halves, Ct/Cu, settling, swing) 
 digit printed by 1e-5, at tt and at ss_cold, in 37 and 46 s of CPU against about 50 (`signoff
 sim signoff/zeboc.toml weights --corner tt --samples 0 -j 1`, and --corner ss_cold, on commit
 2400a3f with only RELTOL changed, a shared machine); on the schematic array 1e-4 had moved the
-weights by up to 0.0024 unit (tt), so 1e-5 was used before the array was drawn.
+weights by up to 0.0024 unit (tt), so 1e-5 was used before the array was drawn. Levels of 60 ns
+and device bypass (`.option bypass=1`: a device whose terminal voltages have not moved beyond
+the tolerances keeps its last evaluation) against 100 ns levels without bypass, the model
+bench at tt (`signoff sim signoff/zeboc.toml model --corner tt --samples 0 -j 1`, on commit 2126be6 with only these settings changed, side by side with the commit's own run on the same machine load):
+weights within 0.006 unit (the 480 group; werr_max_pct 0.187 against 0.153), Ct/Cu 1220.135
+against 1220.090, levels settled to 39 ppm of their steps (limit 1000), 22.6 s against 31.6 s.
 
 Also read: delvto of the comparator's input device XM1 (nfet_01v8_lvt in zeboc_cmp),
 @m.xcore.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto], which the benches that run the model
@@ -65,7 +70,7 @@ UNITS_SUM = sum(UNITS)                                    # 1032
 CM = 0.9                  # input common mode, V
 T_TRACK = 200e-9          # TRK high
 T_FIRST = 100e-9          # hold before the first level is read
-T_LEVEL = 100e-9          # each level
+T_LEVEL = 60e-9          # each level
 T_WIN = 20e-9             # mean over the last 20 ns of a level
 T_EDGE = 0.2e-9
 T_MAX = 2e-9              # maximum time step
@@ -130,7 +135,7 @@ def deck(c, title):
                 pts.append(f"{t:.4e} {drive(before)} {t + T_EDGE:.4e} {drive(after)}")
         lines.append(f"V{p.lower()} {p.lower()} 0 pwl({' '.join(pts)})")
     lines += [
-        f".option reltol={RELTOL} method={METHOD}",
+        f".option reltol={RELTOL} method={METHOD} bypass=1",
         ".control",
         "set num_threads=1",
         "save v(xcore.topp) v(xcore.topn)",

@@ -93,6 +93,9 @@ def deck_head(c, title):
         "Vdd vdd 0 {vdd}",
         "Vrp vrefp 0 {vrefp}",
         "Vrn vrefn 0 {vrefn}",
+        # device bypass: a device whose terminal voltages have not moved beyond the tolerances
+        # keeps its last evaluation (adc_ramp's header gives the before and after)
+        ".option bypass=1",
         CLOCK,
     ]) + "\n"
 

@@ -1,0 +1,106 @@
+"""flow_report.py: the bench `flow`: figures of the logic's final layout from the flow's report.
+
+`make flow` runs ORFS on rtl/*.sv (flow/config.mk; sky130hd, slow and fast corners) and then
+flow/report.tcl on the final layout, which writes build/flow/report.txt. The flow is built by
+make before sign-off runs (as the array's layout is), because the power and pd benches simulate
+its netlist too; this bench runs no tool and simulates nothing (no corners: the report holds both
+of the flow's Liberty corners).
+
+Prints:
+  setup_slack_ns    worst setup slack over the slow and fast corners
+  hold_slack_ns     worst hold slack over the slow and fast corners
+  setup_slack_slow_ns, hold_slack_fast_ns  the same at the corner that binds each
+  violations        setup plus hold violating endpoints plus max slew, max capacitance and max
+                    fanout violations, summed over both corners
+  cells             kit cells of the final layout, fill and tap cells excluded (antenna diodes
+                    counted)
+  cells_synth       kit cells out of synthesis (before repair, clock tree and hold buffers)
+  hold_buffers, clock_buffers  the delay cells of hold repair and the clock-tree buffers
+Fails (non-zero exit, no figures) when the report or one of its lines is missing or unread, or
+when it is older than an input of the flow (run `make flow`).
+Simulates nothing; run time 0.37 s wall, 0.25 s CPU (`time python3 benches/flow_report.py`). The
+flow itself (`make flow`) takes about 7 minutes wall and 13 CPU-minutes (flow/config.mk).
+"""
+import glob
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+REPORT = os.path.join(ROOT, "build", "flow", "report.txt")
+SYNTH_STAT = os.path.join(ROOT, "build", "flow", "reports", "sky130hd", "zeboc_sar", "base",
+                          "synth_stat.txt")
+INPUTS = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + [
+    os.path.join(ROOT, "flow", f) for f in ("config.mk", "constraint.sdc", "bind_ckgate.tcl",
+                                            "cts_nets.tcl", "corners.mk", "report.tcl")]
+RULES = ["setup_violations", "hold_violations", "max_slew", "max_cap", "max_fanout"]
+
+
+def die(msg):
+    sys.exit(f"flow_report: {msg}")
+
+
+def main():
+    for path in (REPORT, SYNTH_STAT):
+        if not os.path.isfile(path):
+            die(f"{os.path.relpath(path, ROOT)} not found: run `make flow` first")
+    made = min(os.path.getmtime(REPORT), os.path.getmtime(SYNTH_STAT))
+    for path in INPUTS:
+        if not os.path.isfile(path):
+            die(f"flow input {os.path.relpath(path, ROOT)} not found")
+        if os.path.getmtime(path) > made:
+            die(f"the flow's report is older than {os.path.relpath(path, ROOT)}: run `make flow`")
+
+    corners, cells, by_master = {}, None, {}
+    for line in open(REPORT):
+        f = line.split()
+        if not f:
+            continue
+        if f[0] == "corner":
+            if len(f) != 2 + 2 * (2 + len(RULES)):
+                die(f"unread line: {line.strip()}")
+            kv = dict(zip(f[2::2], f[3::2]))
+            try:
+                corners[f[1]] = {"setup": float(kv["setup_slack_ns"]),
+                                 "hold": float(kv["hold_slack_ns"]),
+                                 **{r: int(kv[r]) for r in RULES}}
+            except (KeyError, ValueError):
+                die(f"unread line: {line.strip()}")
+        elif f[0] == "cells" and len(f) == 2:
+            cells = int(f[1])
+        elif f[0] == "cell" and len(f) == 3:
+            by_master[f[1]] = int(f[2])
+        elif f[0] != "excluded":
+            die(f"unread line: {line.strip()}")
+    for c in ("slow", "fast"):
+        if c not in corners:
+            die(f"no line for the {c} corner in {os.path.relpath(REPORT, ROOT)}")
+    if cells is None or not by_master or sum(by_master.values()) != cells:
+        die("the cell count is missing or disagrees with the cells listed")
+
+    synth = None
+    for line in open(SYNTH_STAT):
+        m = re.match(r"\s*(\d+)\s+\S+\s+cells\s*$", line)
+        if m:
+            synth = int(m.group(1))
+    if synth is None:
+        die(f"no cell count in {os.path.relpath(SYNTH_STAT, ROOT)}")
+
+    hold_buffers = sum(n for m, n in by_master.items() if "__dlygate" in m)
+    clock_buffers = sum(n for m, n in by_master.items() if "__clkbuf" in m)
+    setup = min(c["setup"] for c in corners.values())
+    hold = min(c["hold"] for c in corners.values())
+    violations = sum(c[r] for c in corners.values() for r in RULES)
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"setup_slack_slow_ns = {corners['slow']['setup']:.4f}")
+    print(f"hold_slack_fast_ns = {corners['fast']['hold']:.4f}")
+    print(f"violations = {violations}")
+    print(f"cells = {cells}")
+    print(f"cells_synth = {synth}")
+    print(f"hold_buffers = {hold_buffers}")
+    print(f"clock_buffers = {clock_buffers}")
+
+
+if __name__ == "__main__":
+    main()

@@ -33,9 +33,9 @@ gates the clock and holds the sampling switches off; release goes straight into 
   cycle 0 of the next conversion; VALID is high in its cycle 1. Latency from the sample to VALID:
   13.5 cycles (844 ns).
 - Trim mode (TRIM = 1), 32 cycles a held sample: conversion "+" in cycles 4 to 15 with the offset
-  half A switched (+64 units, POL = 1, VALID in cycle 17), cycles 16 to 19 settle with half B
-  switched (-64 units), conversion "-" in cycles 20 to 31 on the same charge (POL = 0, VALID in
-  cycle 1). The trim script reads one line a sample: the "+" decisions, then the "-" ones.
+  half A switched (+63.5 units, POL = 1, VALID in cycle 17), cycles 16 to 19 settle with half
+  B switched (-64 units), conversion "-" in cycles 20 to 31 on the same charge (POL = 0, VALID
+  in cycle 1). The trim script reads one line a sample: the "+" decisions, then the "-" ones.
 - Power-down: PD clears the logic at once; after PD falls, two flops on the free-running CLK
   release the reset and the clock gate on the second rising edge, which starts the first track
   phase; the first VALID comes on the 19th rising CLK edge after PD falls (18 to 19 cycles).
@@ -44,7 +44,8 @@ gates the clock and holds the sampling switches off; release goes straight into 
 
 Top-plate sampling and complementary two-level switching: the sampling switches (zeboc_tg, the
 kit's nfet_01v8_lvt with a bootstrapped gate in parallel with pfet_01v8) put the input on the
-top plates of two arrays of 1032 + 64 + 64 units of 1 um cap_mim_m3_1; decision k switches group
+top plates of two arrays of 1032 + 64 + 64 units of 1 um cap_mim_m3_1 (one unit of the P side's
+offset half A has its bottom plate on VSS, see below); decision k switches group
 k's P-side bottom plate from VREFP to VREFN and its N-side one the other way, lowering the
 top-plate difference by 2u w_k (u = Vref Cu / Ct). A StrongARM comparator with an SR latch
 decides; the logic keeps the decision while the difference is still positive. One code is 2u,
@@ -53,7 +54,10 @@ about +-0.85 V. The twelve raw decisions are corrected by the trim words: S = su
 18-bit accumulator that never wraps, DOUT = clamp(((S + 8) >> 4) - 4, 0, 1023).
 
 Trim at production test: with TRIM = 1 the macro converts a slow ramp over +-0.7 V (the central
-7/8 of full scale), each held sample twice with +-1/16 FS injected; the decisions of each pair
+7/8 of full scale), each held sample twice with about +-1/16 FS injected (+63.5 and -64
+units: P's half A has 63 units and N's 64, so that the injection, 127.5 units, is not a whole
+number and the record determines the weight-1 word; Design failures, note 19); the decisions
+of each pair
 go, one line a sample, to `tclsh trim/odc_trim.tcl RECORD WORDS` (trim/README.md), which solves
 the weights by least squares and writes the twelve words for W, or refuses the part with a
 message.

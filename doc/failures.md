@@ -311,3 +311,65 @@ each group's weight error from wiring, limit 0.05 unit, F10) on each version of 
   (fitted 0.998 to 1.002 unit), delta 127.52 to 127.58, SNDR 59.95 (ss_hot), 60.07, 60.22,
   60.14 dB, no missing code; the same draws as before (delvto of the comparator's input device
   equal).
+
+## 20. The logic's final layout has more kit cells than design review F11 allows
+- Symptom: ORFS on sky130hd (flow/config.mk, slow and fast corners) gave 474 kit cells for the
+  logic with its trim mode, against F11's 350; timing met (setup 5.17 ns, hold 0.056 ns).
+- Cause: three kinds of cells that the logic does not need, on top of about 371 cells that
+  synthesis gives for the logic as written (`make synth`): 49 hold delay cells on hold and
+  removal checks between clock-gated registers that never clock on the same edge (decision
+  record to D; accumulator, position, overflow and half flops to DOUT and POL; the reset's
+  removal at the release edge, where no gated pulse comes); 32 buffers from timing-driven global
+  placement, whose repair judged a -46 ns slack before slew repair and kept its buffers while
+  setup slack stayed above 4 ns; six clock buffers that CTS put under gates driving only 12 and
+  23 registers. Earlier in the flow's build: met3 spacing violations between pins at the core's
+  edge and the power straps (fixed with a 10 um inset of the core in the die), clock-tree
+  buffers on the free-running clock (the tree now starts below the gates, flow/cts_nets.tcl),
+  the flow's default carry map and ABC buffers (Yosys's ripple adders, REMOVE_ABC_BUFFERS).
+- Attempt 1: hold-only false paths for those checks in flow/constraint.sdc (registers found from
+  the gated clock nets, setup checks and the gate's own hold check kept): 437 cells, 12 hold
+  cells left, all on real paths.
+- Attempt 2: GPL_TIMING_DRIVEN = 0: 414 cells, setup slack 4.72 ns.
+- Attempt 3: no clock tree under the second-level gates (the 23-register gate a dlclkp_2): 408
+  cells, setup 4.75 ns, hold 0.061 ns, no slew, capacitance or fanout violation. An ABC area
+  script gave more cells out of synthesis (531 against 410): not used.
+- Left open (signoff/pending, row logic_cells): 350 needs a smaller logic, not a flow setting:
+  D straight from the decision record (12 flops) and DOUT from the accumulator while it holds
+  (10 flops) would move the outputs' timing that architecture section 3 fixes; the 14-bit,
+  12-word multiplexer of the correction (about 70 cells) is the largest block. The power-down
+  row that F11 guards is met with 408 cells (pd bench, 1.31 uA of 5 at ff_hot).
+
+## 21. The gate-level power run lost a flop's state or ran past its time-out
+- Symptom: the power bench on the logic's gate netlist (kit cell SPICE, about 7000 devices)
+  with zeboc_core did not finish in 45 minutes with the default solver at a 0.5 ns maximum step;
+  with KLU it finished in 20.7 minutes, but the warm-up conversion gave DOUT 316 for 572.
+- Cause: at ngspice's default trtol (7) the trapezoidal steps outran the regeneration of a flop
+  of the accumulator in a low clock phase, which then lost its state. Gear integration at 1 ns
+  froze the comparator's latch at its balance point for 25 ns instead.
+- Fix: KLU with trtol = 1 at a 1 ns maximum step: both conversions right (dout_err 0), about 28
+  CPU-minutes. A 2 ns step saved 6 % of CPU and was not taken: the cost is in the time points of
+  the clock edges, not the quiet phases. The pd bench (no regeneration in power-down) runs KLU
+  at 5 ns in 5 CPU-minutes, the same figure as the default solver at 2 ns.
+
+## 22. The whole CI run went over its CPU budget
+- Symptom: `bash .ci/run` on a clean clone of commit e831d4e took 301.8 CPU-minutes (56.6 min
+  wall on 8 cores, the machine partly shared) against the 240 the work allows; that of commit
+  2126be6 took 255.3 (42.7 min wall, shared with other simulations), before the logic's gates
+  (flow about 13, gate-level power about 28, pd about 5 CPU-minutes) were added.
+- Cause: the model bench (34 runs) and adc_ramp (14 runs) each measure the model's parameters
+  on the core (four decks, about 80 to 110 s), adc_ramp then converts 11 levels on transistors
+  at a 0.5 ns step; wake_long crossed 100 us of power-down at the same 0.5 ns step.
+- Tried and not taken: adc_ramp at a 1 ns step (inl_lsb 3.000 and model_err_lsb 2.000 against
+  0.857 and 1.000, and more CPU); KLU on the whole converter and on the parameter decks (more
+  CPU); wake_long at a plain 2 or 5 ns step (sample instants 2 to 9 ns late); device bypass in
+  the track bench (hold_drift_lsb 0.0069 against 0.0006: the held node's leakage is what it
+  measures); the track bench at a 2 ns step (59 % less CPU, but tg_stress_v at ff_hot 2.054
+  against 2.059 V: the edge peaks it measures need the 1 ns step).
+- Fix, each with its before and after in its file's header: wake_long's step set by the
+  truncation error (trtol 1, at most 10 ns) with a sharp clock (15 to 4 CPU-minutes a run, the
+  same codes within one); the weights deck at reltol 1e-4 and 60 ns levels; device bypass in the
+  parameter decks, the whole-converter decks of adc_ramp and odc_levels and the pd bench; the
+  harmonics deck at 8 phases instead of 16; dac_settle at a 100 ps step; cmp_noise's S-curve
+  cross-check at 20 evaluations a level; adc_ramp's ends +-0.8 V converted at the corners only
+  (row range_ok); the planted fault pd_keeps_done aimed at the logic bench instead of the wake
+  bench (which caught it too, 5 to 6 CPU-minutes a rerun).

@@ -16,15 +16,15 @@ signoff/pending.
 | F4 | output formula ignored Q10.4; all-ones words could wrap | sar_tb: DOUT against a reference sum with nominal, +-10 %, random, all-zero and all-ones words | built |
 | F5 | one code is 2u, not FS/1024; range moves with cap corners | row range_ok (adc_ramp converts +-0.8 V unsaturated at every corner); adc_ramp prints lsb_mv; row codes_hit (the model's code-density ramp, 5 % beyond the converter's own range, hits every code 1 to 1022 after trim) | built; codes_hit open where the trim script refuses the part (signoff/pending) |
 | F6 | transmission-gate dead band and Ron variation at ss_cold | track bench: rows step_err (0.25 LSB) and sampler_sfdr (72 dB) at all four corners | built; met since the bootstrapped gate (R3) |
-| F7 | power-down not a defined reset; runt clock | wake bench (PD mid-conversion, PD in the VALID cycle, input changed in PD, releases at odd phases); sar_tb from random initial states | built |
+| F7 | power-down not a defined reset; runt clock | wake bench (PD mid-conversion, PD in the VALID cycle, input changed in PD, releases at odd phases); sar_tb from random initial states; planted fault pd_keeps_done (power-down no longer clears the whole-conversion flag), caught by sar_logic (513 failures in sar_tb), and by wake_error in every CI run that aimed it there, the last on commit 2126be6 | built |
 | F8 | plain pfet pull-up near threshold at ss_cold | dac_settle at ss_cold and ss_hot, every group, both directions, on the extracted array | built |
 | F9 | trim script refused too little | trim tests (bench trim_tests, row trim_tests, 19 cases: synthetic weights, flipped sign, truncated record, no and half injection, and more); a planted fault drops the truncation check; sar_tb checks the trim mode (both conversions' DAC word sequences, XA and XB in every cycle, POL, power-down in either half) and a planted fault flips the ODC polarity (odc_polarity_flipped, caught by sar_logic); bench odc_levels converts four ramp levels in trim mode on transistors at tt and ss_cold against the model's D+ - D- (row odc_delta_err, 2 LSB) | built |
 | F10 | SNDR budget open at hot corners | row cmp_noise_budget (0.3 mV at tt, ss_hot, ff_hot); row wiring_err of signoff/cdac.toml (0.05 unit); the model bench prints the comparator and sampling noise it uses at each corner and draw (cmp_noise_mv, samp_noise_mv, from .noise on zeboc_core) | built |
-| F11 | logic size cap left no power-down margin | row pd_current with the logic's gate netlist; the flow prints the cell count | pending: the gate netlist and flow are not built; the pd bench prints the analog part (ipd_analog_ua); the synthesis check prints the cell count and a leakage estimate from the kit's tables |
-| F12 | CI run time near its limit | .ci/run prints the whole run's wall and CPU time and each bench's wall time (tools/timed.py); each bench states its simulated length in its header; adc_ramp and wake run at a 0.5 ns maximum step (before and after in their headers) | built |
+| F11 | logic size cap left no power-down margin | row pd_current: the pd bench runs the logic's gate netlist from the flow (ORFS, flow/) on the kit's cell SPICE with zeboc_core, clock running; the flow bench prints the cell count (row logic_cells, 350), slack and violations (rows logic_setup, logic_hold, logic_violations); the power bench shows the gates converting (rows logic_converts, logic_converts_warmup, logic_valid_count) | built; pd_current met (figure in the README with its run); logic_cells missed, 408 against 350 after three attempts (Design failures, note 20; signoff/pending) |
+| F12 | CI run time near its limit | .ci/run prints the whole run's wall and CPU time and each bench's wall time (tools/timed.py); each bench states its simulated length in its header; adc_ramp and wake run at a 0.5 ns maximum step, wake_long's step follows the truncation error (before and after in their headers); power has one warm-up and one measured conversion (minutes = 45) | built; the whole run's time is in the README with its run (Design failures, note 22) |
 | R1 | input movement during hold couples into the top plates (second review, case 1) | switched wells in zeboc_tg (on the input in track, on the rails in hold); the cross-coupled always-off copies were built, measured and removed ("Design failures", note 6); row hold_drift (track bench, 490 kHz input moving through the hold, 0.25 LSB at every corner) | built |
 | R2 | trim refusal rules reject healthy parts (second review, case 2) | the trim script fixes the last word and exempts it, residual limit 0.8 LSB; trim test "delta = 128.5 with 0.19 LSB noise" gets twelve words | built |
-| R3 | plain gate cannot sample 490 kHz at ss_cold; the SNDR row would not see it | bootstrapped NMOS gate in zeboc_tg; rows sampler_sfdr (72 dB), step_err, hold_drift at all four corners; the model bench measures the sampler's HD2 and HD3 at 489.99 kHz on zeboc_core (16 held samples) and prints them with the polynomial it applies to the sine (sampler_hd2_dbc, sampler_hd3_dbc, sampler_h2_per_v, sampler_h3_per_v2) | built and met |
+| R3 | plain gate cannot sample 490 kHz at ss_cold; the SNDR row would not see it | bootstrapped NMOS gate in zeboc_tg; rows sampler_sfdr (72 dB), step_err, hold_drift at all four corners; the model bench measures the sampler's HD2 and HD3 at 489.99 kHz on zeboc_core (8 held samples at the 8 phases of the sine) and prints them with the polynomial it applies to the sine (sampler_hd2_dbc, sampler_hd3_dbc, sampler_h2_per_v, sampler_h3_per_v2) | built and met |
 | R4 | a device on the boosted node can see more than VDD | track bench prints tg_stress_v, the largest voltage across two terminals of any MOS device of zeboc_tg over its run; project row tg_stress, 2.0 V at ff_hot | built; open at 2.059 V after three recorded attempts ("Design failures", note 10; signoff/pending) |
 | R5 | power-down held TRK high: a bootstrapped gate droops, a weak first sample | zeboc_sar holds TRK low in power-down and release starts the track phase; sar_tb checks TRK = 0 in power-down and until the synchroniser's release (planted fault trk_on_in_pd); bench wake_long (100 us power-down, clock held, row wake_long 3 LSB at ss_cold and ff_hot) | built |
 | R6 | review table and case notes describe switch copies that were removed | this table's R1 line and "Second review of the plan: cases that held", case 1, now say what was built and measured | fixed; to be read once more at the next review |
