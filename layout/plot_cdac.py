@@ -17,10 +17,12 @@ from matplotlib.colors import ListedColormap  # noqa: E402
 
 GDS, MAP = "build/layout/zeboc_cdac.gds", "build/layout/zeboc_cdac.map"
 OUT = sys.argv[1] if len(sys.argv) > 1 else "doc/plots/layout_cdac.png"
-GROUPS = ["11", "10", "9", "8", "7", "6", "5", "4", "3", "2", "1", "0", "A", "B"]
-LABELS = ["480", "256", "136", "72", "40", "22", "12", "6", "4", "2", "1", "1'", "A", "B"]
+GROUPS = ["11", "10", "9", "8", "7", "6", "5", "4", "3", "2", "1", "0", "A", "B", "V"]
+LABELS = ["480", "256", "136", "72", "40", "22", "12", "6", "4", "2", "1", "1'", "A", "B",
+          "on VSS"]
 COLOURS = ["#1f77b4", "#ff7f0e", "#2ca02c", "#d62728", "#9467bd", "#8c564b", "#e377c2",
-           "#7f7f7f", "#bcbd22", "#17becf", "#000000", "#555555", "#f5d76e", "#a6d96a"]
+           "#7f7f7f", "#bcbd22", "#17becf", "#000000", "#555555", "#f5d76e", "#a6d96a",
+           "#ff00ff"]
 
 rows = [line.split() for line in open(MAP) if not line.startswith("#")]
 grid = np.array([[GROUPS.index(t[1:]) for t in row] for row in rows])
@@ -57,7 +59,7 @@ a.set_title(f"placement: {grid.shape[1]} x {grid.shape[0]} units (white dot: N s
             "two blocks round the N block,\nunits mirrored through the centre", fontsize=9)
 a.set_xticks([]), a.set_yticks([])
 handles = [plt.Rectangle((0, 0), 1, 1, color=c) for c in COLOURS]
-a.legend(handles, LABELS, ncol=7, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.01),
+a.legend(handles, LABELS, ncol=8, fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.01),
          frameon=False)
 b.imshow(render)
 b.set_title("lower-left corner, 18 x 15 um: met3 shield over the buses, met2 VSS sheet, "

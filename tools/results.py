@@ -48,6 +48,20 @@ def fmt(v):
     return "" if v is None else f"{v:.4g}"
 
 
+def logged(name, figure, corner):
+    """A figure as a corner run printed it in its log (for rows that signoff judges on their
+    draws only, whose corner runs print the figure too); None when the run printed none."""
+    bench, fig = figure.split(".", 1)
+    folder = os.path.join("build", "signoff", name, "spec", bench, corner)
+    for log in ("command.log", "post.log", "run.log"):
+        path = os.path.join(folder, log)
+        if os.path.exists(path):
+            m = re.search(rf"^{re.escape(fig)}\s*=\s*(-?[0-9.eE+-]+)\s*$", open(path).read(), re.M)
+            if m:
+                return float(m.group(1))
+    return None
+
+
 def table(config):
     name = os.path.splitext(os.path.basename(config))[0]
     path = os.path.join("build", "signoff", name, "spec", "values.csv")
@@ -67,6 +81,14 @@ def table(config):
         got = values.get(rname, [])
         by_corner = {w: v for w, v in got if w in CORNERS}
         draws = [v for w, v in got if w not in CORNERS]
+        from_log = set()
+        if row.get("samples") and not row.get("statistic") and not by_corner:
+            # judged on the draws only: the corner runs' own figures, marked *
+            for c in CORNERS:
+                v = logged(name, row["figure"], c)
+                if v is not None:
+                    by_corner[c] = v
+                    from_log.add(c)
         status, text = judged.get(rname, ("", ""))
         if row.get("statistic"):
             # a statistic over the draws: signoff's own words for the value it judged
@@ -76,7 +98,7 @@ def table(config):
         if draws:
             worst_draw = (min(draws) if lo is not None and hi is None else
                           max(draws, key=lambda v: abs(v)) if lo is not None else max(draws))
-        allv = list(by_corner.values()) + draws
+        allv = [v for c, v in by_corner.items() if c not in from_log] + draws
         if row.get("statistic"):
             judged_value = re.match(r"\s*(-?[0-9.eE+-]+)", allv_text)
             allv = [float(judged_value.group(1))] if judged_value else []
@@ -89,9 +111,12 @@ def table(config):
                 m.append(min(allv) - lo)
             margin = fmt(min(m))
         if not status:
-            status = "stretch, not measured" if row.get("stretch") else "not in the report"
+            if row.get("stretch"):
+                status = "stretch: reported, not judged" if got else "stretch, not measured"
+            else:
+                status = "not in the report"
         unit = row.get("unit", "")
-        cells = [fmt(by_corner.get(c)) for c in CORNERS]
+        cells = [fmt(by_corner.get(c)) + ("*" if c in from_log else "") for c in CORNERS]
         dcell = f"{fmt(worst_draw)} of {len(draws)}" if draws else ""
         if row.get("statistic"):
             dcell = allv_text
@@ -106,6 +131,7 @@ def main():
         print(f"### {config}\n")
         print(table(config))
         print()
+    print("\\* the corner run's own figure, from its log: signoff judges this row on its draws.")
 
 
 if __name__ == "__main__":

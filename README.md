@@ -8,15 +8,16 @@ script in trim/. The analog core is transistor-level SPICE on the kit's devices,
 cells in xschem; the capacitor array is drawn (Magic Tcl) and simulated from its extraction; the
 conversion logic is synthesisable SystemVerilog.
 
-**Status: the whole converter with its model and trim mode; the logic's gates not yet.** The
-logic has the ODC trim mode; the real-number model (model/) runs the product logic on
+**Status: the whole converter, trimmed at every corner and mismatch draw; sign-off OPEN on two
+rows.** The logic has the ODC trim mode and goes through the OpenROAD flow scripts to a gate
+netlist on sky130_fd_sc_hd, which the power and power-down benches simulate on the kit's cell
+SPICE with the transistor core; the real-number model (model/) runs the product logic on
 parameters measured on the transistor core at each corner and mismatch draw; the trim script
 turns the model's ODC record into the trim words that the transistor ramp then uses. The
-datasheet is doc/datasheet.md. Open (signoff/pending, each with its reason): the trim script
-refuses some healthy parts because the offset injection is almost a whole number of units
-(doc/failures.md note 19), so the rows after trim lack a value there; the device-stress row of
-the switch (2.058 V against 2.0 V at ff_hot); the logic's gate netlist and flow, so the supply
-and power-down rows still have the analog part only. Sign-off ends SIGNOFF OPEN.
+datasheet is doc/datasheet.md. Open (signoff/pending, each with its reason and its three
+recorded attempts): the device-stress row of the sampling switch (2.059 V against 2.0 V at
+ff_hot) and the logic's cell count (408 kit cells against design review F11's 350). Sign-off
+ends SIGNOFF OPEN.
 
 ## Block diagram
 
@@ -29,13 +30,15 @@ and power-down rows still have the analog part only. Sign-off ends SIGNOFF OPEN.
               │  wells)      │             │   │
               │      zeboc_cdac (drawn): 2 x (1032 + 64 + 64) units of 1 um cap_mim_m3_1
               │      groups 480 256 136 72 40 22 12 6 4 2 1 1, offset halves A, B
+              │      (one unit of P's half A on VSS: a 127.5-unit ODC injection)
               │              │ BP[11:0] BPA BPB   │ BN[11:0] BNA BNB
               │      28 x zeboc_drv (VDD pre-driver, VREFP/VREFN output, lvt pull-up)
               │              ▲ X[11:0] (P side through inverters), XA, XB
    TRK ───────┘              │
-          zeboc_sar (rtl/): sequencer (normal mode 16 cycles, ODC trim mode 32 cycles a
-          sample), SAR register, serial correction S = sum d_k W_k, reset synchroniser and
-          clock gate ◄── CLK, PD, TRIM, W[167:0]
+          zeboc_sar (rtl/; gates on sky130_fd_sc_hd by the flow in flow/): sequencer
+          (normal mode 16 cycles, ODC trim mode 32 cycles a sample), SAR register, serial
+          correction S = sum d_k W_k, reset synchroniser and clock gate ◄── CLK, PD, TRIM,
+          W[167:0]
           ──► DOUT[9:0], D[11:0], VALID, POL
 ```
 
@@ -52,76 +55,88 @@ its on-resistance does not follow the input (design review R3). In power-down TR
 switches are off and the bootstrap capacitors stay charged; release starts the first track phase
 (R5).
 
+Trim at production test: with TRIM = 1 each held sample is converted twice, with the offset
+half A switched (+63.5 units) and then half B (-64 units); `tclsh trim/odc_trim.tcl RECORD WORDS`
+fits the weights to the pairs and writes the twelve words for W, or refuses the part. One unit of
+P's half A has its bottom plate on VSS so that the injection, 127.5 units, is not a whole number:
+with 128 the record left the weight-1 word undetermined at this comparator's low noise and the
+script refused about one part in ten (Design failures, note 19).
+
 ## Results
 
-Every figure below comes from one run (RUN): `bash .ci/run` on a fresh clone of commit 301c6ce
-with the specification's shared folder beside it, empty HOME. Its sign-off of the array ended
-SIGNOFF PASS; its spec check of the whole converter ran every bench at every corner and draw, and
-failed on four rows of signoff/pending (inl, model_agreement, dnl, sfdr) that signoff found
-failing nothing (it judges inl and model_agreement on their draws, and a stretch row's missing
-corner fails nothing); the run was stopped in its faults stage, so it printed no verdict and no
-run time. Commit e831d4e removes those four pending rows and changes nothing else that a bench
-reads; its own `bash .ci/run` on a clean clone (empty HOME) exited 0: SIGNOFF PASS for the
-array, SIGNOFF OPEN for the whole converter (50 items passed, 0 failed, 5 open on
-signoff/pending), 56.6 minutes wall and 301.8 CPU-minutes on 8 cores, over the 240 CPU-minute
-budget (the machine was shared with other simulations for part of it; no unshared figure). The commits after e831d4e
-change only README, the datasheet, the plots and their printer, and the reasons in
-signoff/pending.
-The transistor rows run on the schematics of zeboc_tg, zeboc_drv and zeboc_cmp and on the
-extraction (capacitance only) of the drawn array; the model rows on the real-number model with
-parameters each run measured on that core at its corner and draw, and trim words from the trim
-script run on the model's ODC record. "Draws" are mismatch draws at tt with signoff's fixed seeds
-(signoff judges a row with draws on its draws). The table of the specification's rows at every
-corner, with margins, the figures before trim, the model's parameters and the power, is in the
-datasheet (doc/datasheet.md), read from RUN's folders (values.csv and each run's log).
+Every figure below comes from one run (RUN): `bash .ci/run` on a clean clone of commit cac1287
+with the specification's shared folder beside it, empty HOME. It exited 0: SIGNOFF PASS for the
+array (DRC, LVS, extraction, its wiring row), SIGNOFF OPEN for the whole converter, 60 items
+passed, 0 failed, 2 open on signoff/pending. Time: 37.8 minutes wall for all of `.ci/run`; the
+whole converter's sign-off run took 32.8 minutes wall and 206.5 CPU-minutes on 8 cores (tools/
+timed.py), the logic's flow 4.4 minutes wall and 9.5 CPU-minutes (build/flow/time.log), the
+array's checks about 25 s; beside it the machine ran only two runs of the model's own self-test
+(about a minute each). The commits after cac1287 change only README, the datasheet, the plots
+and their printers (tools/results.py, layout/plot_cdac.py), model/README.md, the review table and
+the pending list's wording, nothing that a bench, the flow or signoff's checks read.
 
-| row | limit | worst (where) | status |
-|---|---|---|---|
-| sndr (model, after trim) | >= 55 dB | 59.77 (draw 6); 3 draws refused by the trim | open |
-| inl (transistors, after trim) | <= 3 LSB | 0.857 (draws) | met |
-| model_agreement | <= 2 LSB | 1 (draws) | met |
-| cmp_resolve | <= 12 ns | 4.195 (ss_cold) | met |
-| cmp_noise | <= 0.5 mV rms | 0.109 (ss_cold) | met |
-| dac_settle | <= 20 ns | 13.01 (ss_cold) | met |
-| wake_time | <= 2 us | 1.174 (ss_cold) | met |
-| wake_error | <= 3 LSB | 0.5 (ss_cold) | met |
-| supply_current | <= 200 uA | analog only 5.50 (tt) | open: no gate-level logic |
-| pd_current | <= 5 uA | analog only 0.50 (ff_hot) | open: no gate-level logic |
-| dnl (stretch) | <= 0.5 LSB | 0.297 (draw), ss_hot refused | met where measured |
-| sfdr (stretch) | >= 70 dB | 73.6 (draw), ss_hot refused | met where measured |
-| project rows | | convert 0.857, range_ok 1, cmp_noise_budget 0.183, cmp_offset 7.97 mV (3 sigma), step_err 0.088, sampler_sfdr 85.5, hold_drift 0.0006, weights 0.91 %, odc_delta_err 1, sar_logic 0, trim_tests 0, wake_long 0.83, codes_hit 0 (ss_hot refused), tg_stress 2.058 V | tg_stress and codes_hit open |
+The transistor rows run on the schematics of zeboc_tg, zeboc_drv and zeboc_cmp, the extraction
+(capacitance only) of the drawn array, and, for power and power-down, the logic's gate netlist
+from the flow on the kit's cell SPICE; elsewhere the logic runs in ngspice's d_cosim. The model
+rows run on the real-number model with parameters that each run measured on that core at its
+corner and draw, and trim words from the trim script run on the model's ODC record. "Draws" are
+mismatch draws at tt with signoff's fixed seeds; signoff judges a row with draws on its draws,
+and a figure marked * is the corner run's own. The datasheet (doc/datasheet.md) has the figures
+before trim, the model's parameters, power and the figure of merit. Printed by
+`python3 tools/results.py` from RUN's folders (here shortened):
 
-The trim script refuses the part at ss_hot and at draws 12, 29 and 30 at tt (word 10 outside
-+-10 %): there is no figure after trim there (sndr open; the stretch rows and codes_hit at
-ss_hot, inl and model_agreement at ss_hot, which signoff does not judge). The cause, the
-attempts and the fix (a half-integer offset injection) are in doc/failures.md, note 19.
-Power and power-down rows hold the analog part only (the logic's gate netlist is not built):
-VDD 5.50 uA and VREFP 9.43 uA at tt, 0.50 uA in power-down at ff_hot.
+| row | limit | tt | ss_cold | ss_hot | ff_hot | draws (worst of N) | status |
+|---|---|---|---|---|---|---|---|
+| sndr (model, after trim) | >= 55 dB | 60.25* | 60.29* | 59.95* | 60.14* | 59.79 of 30 | met |
+| inl (transistors, after trim) | <= 3 LSB | 1* | 0.429* | 0.429* | 0.857* | 0.857 of 10 | met |
+| model_agreement | <= 2 LSB | 1* | 1* | 1* | 1* | 1 of 10 | met |
+| cmp_resolve | <= 12 ns | | 4.195 | | | | met |
+| cmp_noise | <= 0.5 mV rms | | 0.109 | | | | met |
+| dac_settle (extracted) | <= 20 ns | | 12.96 | 11.36 | | | met |
+| wake_time | <= 2 us | | 1.174 | | | | met |
+| wake_error | <= 3 LSB | | 0.5 | | | | met |
+| supply_current (logic included) | <= 200 uA | 27.42 | | | | | met |
+| pd_current (logic included) | <= 5 uA | | | | 1.306 | | met |
+| dnl (stretch) | <= 0.5 LSB | 0.156 | 0.125 | 0.125 | 0.141 | 0.328 of 30 | reported |
+| sfdr (stretch) | >= 70 dB | 81.1 | 78.0 | 81.1 | 81.5 | 72.7 of 30 | reported |
+| tg_stress (project, R4) | <= 2.0 V | | | | 2.059 | | open: missed |
+| logic_cells (project, F11) | <= 350 | 408 | | | | | open: missed |
+
+The project's other rows, all met in RUN: convert 1 LSB (untrimmed words, tt), range_ok at every
+corner, cmp_noise_budget 0.183 mV rms (ff_hot), cmp_offset 7.94 mV (3 sigma of 30 draws),
+step_err 0.088 LSB, sampler_sfdr 85.55 dB (ff_hot), hold_drift 0.0006 LSB, weights within 0.94 %
+of nominal (draws) and 0.24 % (corners), werr_0 to werr_11, codes_hit (every code at every
+corner), sndr_untrimmed 59.79 dB (stretch), sar_logic 0 failures, wake_sequence, trim_tests 0
+failures, odc_delta_err 1 LSB (tt, ss_cold), wake_long 0.5 LSB (ss_cold), logic_setup 4.75 ns,
+logic_hold 0.061 ns, logic_violations 0, logic_converts 0 (both conversions of the gate netlist
+correct), logic_valid_count 2; the array's wiring_err 0.029 unit. The planted faults (5) are each
+caught.
+
+The two open rows, with their three recorded attempts (Design failures, notes 10 and 20): the
+switch's largest device voltage exceeds VDD + 20 mV by about 60 mV for a fraction of a
+nanosecond at the fastest corner (2.059 V against the project's 2.0 V); the logic's final layout
+has 408 kit cells against the 350 of design review F11, whose purpose, the power-down current,
+is met (1.31 uA of 5 at ff_hot).
 
 The array: 2320 units of 1 um cap_mim_m3_1 in 58 columns by 40 rows (P rows 0-9 and 30-39, N rows
-10-29), each group's units in pairs mirrored through the centre, a ring of dummy units, a met2 VSS
-sheet between the bottom-plate tracks and the top plates; 175.6 x 148.7 um. `make layout` takes
-3 s and `signoff extract signoff/cdac.toml zeboc_cdac` 4.1 s (timed on commit 21a135e's layout).
+10-29), each group's units in pairs mirrored through the centre, one P-side unit of half A on
+VSS, a ring of dummy units, a met2 VSS sheet between the bottom-plate tracks and the top plates;
+175.6 x 148.7 um. `make layout` takes 3 s and signoff's extraction 4 s.
 
-Throughput: the whole run of commit eed4aea (the first with the model, on a machine shared with
-the helpers' simulations) took 67.2 minutes wall and 326.5 CPU-minutes on 8 cores; about twice
-the wall time of the same benches alone (wake_long, unchanged, took 52.0 minutes against 24.8).
-The model bench's 34 runs take about 80 s of ngspice each at tt (its parameter decks), adc_ramp
-adds about 60 s a run for its parameters and trim; the comparator's 20 offset draws were dropped
-(the row reads the model bench's draws). No unshared whole-run time of this commit was measured.
-
-Plots (doc/plots/, made by `make plots` from RUN's folders; see doc/plots/README.md): the model's
-spectrum and its DNL and INL after trim, the transfer and one conversion on transistors at tt, the
-wake sequence at ss_cold, the DAC settling at ss_cold on the extracted array, the sampler's
-spectrum at tt and ss_cold, and the array's layout.
+Plots (doc/plots/, made by `make plots` from RUN's folders, and the layout by
+layout/plot_cdac.py; see doc/plots/README.md): the model's spectrum and its DNL and INL after
+trim at the worst corner, the transfer and one conversion on transistors at tt, the wake
+sequence at ss_cold, the DAC settling at ss_cold on the extracted array, the sampler's spectrum
+at tt and ss_cold, and the array's layout.
 
 ## Set-up and use
 
 Needs, on the machine: `signoff` (the project's sign-off command, on PATH), ngspice 45 with
 XSPICE d_cosim and Icarus Verilog (iverilog, vvp, and ngspice's ivlng), Verilator (the model's
 build) with a C++ compiler, xschem, Magic, Netgen and KLayout (for the array's layout and its
-checks), Yosys, tclsh, Python 3 with NumPy, GNU make, and the SKY130 kit (sky130A) under
-`PDK_ROOT`. `.ci/run` installs make, Python, NumPy, Tcl and g++ from Debian where they are
+checks), Yosys, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME` (the logic's gate
+netlist), tclsh, Python 3 with NumPy, GNU make, /usr/bin/time, and the SKY130 kit (sky130A) under
+`PDK_ROOT`. `.ci/run` installs make, Python, NumPy, Tcl, g++ and time from Debian where they are
 missing and stops if another tool is absent.
 
 After a fresh clone, two commands do everything:
@@ -132,10 +147,11 @@ make ramp    # the main job: draws the array, builds the model, then at typical 
              # script, and converts the 8-level ramp and +-0.8 V on transistors (array
              # extracted) with those words (about 6 minutes on this machine); prints each
              # level's code, the model's, and the figures
-make test    # what CI runs: netlists and layout rebuilt, `signoff run signoff/cdac.toml` (the
-             # array: DRC, LVS, extraction, its wiring row), `signoff run signoff/zeboc.toml`
-             # (every bench at its corners, mismatch draws, planted faults), the run's wall and
-             # CPU time and each bench's wall time, the open list
+make test    # what CI runs: netlists, layout, model and the logic's gate netlist (make flow,
+             # ORFS) rebuilt, `signoff run signoff/cdac.toml` (the array: DRC, LVS,
+             # extraction, its wiring row), `signoff run signoff/zeboc.toml` (every bench at its
+             # corners, mismatch draws, planted faults), the run's wall and CPU time and each
+             # bench's wall time, the open list (about 38 minutes on 8 cores)
 ```
 
 `make test` ends with signoff's verdicts. **Only SIGNOFF PASS is signed off.** Today the array
@@ -145,9 +161,11 @@ signoff/pending, with its reason.
 Other targets: `make netlists` (regenerate the committed netlists after editing a schematic),
 `make layout` (the array's GDS in build/layout, 3 s), `make model` (the model's Verilator build in
 build/model, about 20 s, which the benches share), `make sar_tb` (logic bench), `make synth`
-(Yosys cell count and a leakage estimate), `make plots`. One bench at one corner:
+(Yosys cell count and a leakage estimate), `make flow` (ORFS on the logic: build/flow/report.txt
+and the gate netlist on the kit's cell SPICE, build/flow/zeboc_sar.spice; about 4.5 minutes),
+`make plots`. One bench at one corner:
 `signoff sim signoff/zeboc.toml BENCH --corner tt --samples 0 -j 1` (rows with mismatch draws
-otherwise bring their draws along). The results table below is printed by `python3
+otherwise bring their draws along). The results table above is printed by `python3
 tools/results.py` from a run's folders. The trim script alone: `tclsh trim/odc_trim.tcl RECORD
 WORDS` (trim/README.md).
 
@@ -158,6 +176,7 @@ WORDS` (trim/README.md).
 | cells/ | xschem leaves (zeboc_tg, zeboc_cdac, zeboc_drv, zeboc_cmp) with their generated netlists, the hand-written core zeboc_core.spice, cells/netlist.sh |
 | layout/ | zeboc_cdac.tcl (Magic Tcl: the array, drawn by `make layout`), plot_cdac.py |
 | rtl/ | zeboc_sar.sv (normal and trim mode), zeboc_ckgate.sv |
+| flow/ | the logic's flow: ORFS configuration (config.mk, corners.mk), constraints (constraint.sdc), clock-gate binding and clock-tree settings, the report script, v2spice.py (gate netlist to the kit's cell SPICE), flow.mk (`make flow`) |
 | model/ | the real-number model: zeboc_core_rnm.sv (the core as its equations), zeboc_model_tb.sv (its top with the product logic), README.md |
 | tb/ | the logic bench and the synthesis check |
 | benches/ | ngspice decks and command benches, with the d_cosim top (zeboc_cosim.sv, zeboc_adc.spice), the model's parameter decks (core_params.py, which runs the weights' measuring code weights_meas.py) and the model's runner and analysis (zeboc_model.py) |

@@ -65,85 +65,90 @@ message.
 ## Results
 
 Every figure in this section comes from one run (RUN below): `bash .ci/run` on a clean clone of
-commit 301c6ce, empty HOME: its spec stage ran every bench at every corner and draw (the run was
-stopped in its faults stage; the README says why). Commit e831d4e changes only the pending list
-against it. The transistor rows run on the schematics of zeboc_tg, zeboc_drv
-and zeboc_cmp and on the extraction (capacitance only) of the drawn array zeboc_cdac; the model
-rows on the real-number model with parameters that each run measured on that same core at its
-corner and mismatch draw. Draws are mismatch draws at tt with signoff's fixed seeds. Margin is
-the worst value's distance from the limit. The full table of every row, the project's own rows
-included, is in the README.
+commit cac1287, empty HOME, which exited 0 (the array SIGNOFF PASS; the whole converter SIGNOFF
+OPEN, 60 items passed, 0 failed, 2 open on the pending list). The transistor rows run on the
+schematics of zeboc_tg, zeboc_drv and zeboc_cmp and on the extraction (capacitance only) of the
+drawn array zeboc_cdac; the power and power-down rows add the logic's gate netlist from the
+flow (ORFS, sky130_fd_sc_hd) on the kit's cell SPICE, elsewhere the logic runs in d_cosim. The
+model rows run on the real-number model with parameters that each run measured on that same
+core at its corner and mismatch draw, and trim words from the trim script run on the model's
+ODC record. Draws are mismatch draws at tt with signoff's fixed seeds; signoff judges the rows
+with draws (sndr, inl, model_agreement) on them, and the corner figures of those rows marked *
+are the corner runs' own. Margin is the worst judged value's distance from the limit. The
+README's table lists the project's own rows too.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | draws at tt | status |
 |---|---|---|---|---|---|---|---|
-| SNDR after trim, model, 489.99 kHz, -1 dBFS | >= 55 dB | 60.26 | 60.32 | refused | 60.11 | 59.77 to 60.32 (27 of 30; 3 refused) | open: the trim script refuses 3 draws (failure note 19) |
-| INL after trim, transistors, 8-level ramp | <= 3 LSB | 0.857 | 0.429 | refused | 0.714 | 0 to 0.857 (10) | met on the draws (signoff judges this row on them), margin 2.14 |
-| model against transistors | <= 2 LSB | 1 | 1 | refused | 1 | 0 to 1 (10) | met on the draws, margin 1 |
+| SNDR after trim, model, 489.99 kHz, -1 dBFS | >= 55 dB | 60.25* | 60.29* | 59.95* | 60.14* | 59.79 to 60.30 (30) | met, margin 4.79 |
+| INL after trim, transistors, 8-level ramp | <= 3 LSB | 1* | 0.429* | 0.429* | 0.857* | 0 to 0.857 (10) | met, margin 2.14 |
+| model against transistors | <= 2 LSB | 1* | 1* | 1* | 1* | 0 to 1 (10) | met, margin 1 |
 | comparator resolve, 0.78 mV | <= 12 ns |  | 4.195 |  |  |  | met, margin 7.8 |
 | comparator noise | <= 0.5 mV rms |  | 0.109 |  |  |  | met, margin 0.39 |
-| DAC settling (extracted) | <= 20 ns |  | 13.01 | 11.37 |  |  | met, margin 7.0 |
+| DAC settling (extracted) | <= 20 ns |  | 12.96 | 11.36 |  |  | met, margin 7.0 |
 | wake time | <= 2 us |  | 1.174 |  |  |  | met, margin 0.83 |
 | wake error | <= 3 LSB |  | 0.5 |  |  |  | met, margin 2.5 |
-| supply current, logic included | <= 200 uA | analog only: 5.50 (VDD), 9.43 (VREFP) |  |  |  |  | open: the logic's gate netlist is not in this run |
-| power-down current, logic included | <= 5 uA |  |  |  | analog only: 0.50 |  | open: as above |
-| DNL after trim, model (stretch) | <= 0.5 LSB | 0.172 | 0.141 | refused | 0.141 | 0.125 to 0.297 (27) | met where measured |
-| SFDR after trim, model (stretch) | >= 70 dB | 81.7 | 79.4 | refused | 79.9 | 73.6 to 82.2 (27) | met where measured |
+| supply current (VDD), logic included | <= 200 uA | 27.42 |  |  |  |  | met, margin 172.6 |
+| power-down current (VDD + VREFP), logic included, clock running | <= 5 uA |  |  |  | 1.306 |  | met, margin 3.69 |
+| DNL after trim, model (stretch) | <= 0.5 LSB | 0.156 | 0.125 | 0.125 | 0.141 | 0.125 to 0.328 (30) | met (reported) |
+| SFDR after trim, model (stretch) | >= 70 dB | 81.1 | 78.0 | 81.1 | 81.5 | 72.7 to 82.8 (30) | met (reported) |
 
-"refused": at ss_hot the production trim script refuses the part (word 10 outside +-10 %:
-weight 0.900 against 1), so there are no trim words and no figure after trim there; the same
-holds for draws 12, 29 and 30 at tt (doc/failures.md note 19: the offset injection of 128.04
-units is almost a whole number, which leaves the weight-1 word undetermined at this comparator's
-low noise; half-integer offset halves fix it on the model, the array change is not made).
+The trim script gave words at every corner and every draw: its fitted injection, 127.48 to 127.61
+units, and its residual, 0.46 to 0.47 LSB rms at the corners (limit 0.8). With the array's
+earlier 64-unit halves (128.04 units) it refused about one part in ten (Design failures, note 19).
 
-Project rows of RUN beside them: ENOB after trim 9.69 (ff_hot) to 9.73 (ss_cold), 9.64 to 9.73
-over the draws; every code 1 to 1022 hit by the model's code-density ramp at tt, ss_cold and
-ff_hot (row codes_hit); the trim mode on transistors agrees with the model's D+ - D- within 1
-code at tt and 0 at ss_cold (row odc_delta_err, 2 LSB); +-0.8 V converts unsaturated at every
-corner (codes 24 and 999 at tt, row range_ok); sampler SFDR 85.5 to 89.2 dB over the corners
-(row sampler_sfdr, 72 dB); largest voltage across two terminals of a switch device 2.058 V at
-ff_hot (row tg_stress, 2.0 V: open, failure note 10).
+Project rows of RUN beside them: ENOB after trim 9.67 (ss_hot) to 9.72 (ss_cold), 9.64 to 9.72
+over the draws; every code 1 to 1022 hit by the model's code-density ramp at every corner (row
+codes_hit); the trim mode on transistors agrees with the model's D+ - D- within 1 code at tt and
+ss_cold (row odc_delta_err, 2 LSB); +-0.8 V converts unsaturated at every corner (codes 23 and
+999 at tt, row range_ok); sampler SFDR 85.55 to 89.01 dB over the corners (row sampler_sfdr,
+72 dB); the first code after a 100 us power-down within 0.5 code of the steady code (row
+wake_long, ss_cold and ff_hot); largest voltage across two terminals of a switch device 2.059 V
+at ff_hot (row tg_stress, 2.0 V: open, Design failures, note 10); the logic's final layout: 408
+kit cells (row logic_cells, 350 from design review F11: open, note 20), setup slack 4.75 ns and
+hold slack 0.061 ns over the slow and fast corners with extracted parasitics, no violations, and
+both conversions of the power bench on the gate netlist correct (DOUT 574 for D = 578 units).
 
 ### Before trim (specification, Part 2)
 
 From RUN, model bench (its parameter decks on zeboc_core):
-- Comparator offset in the converter: 3 sigma about the mean over the 30 draws 7.97 mV (row
-  cmp_offset, 12 mV); at the corners +0.062 (tt), -0.031 (ss_cold), -0.030 (ss_hot), +0.074
+- Comparator offset in the converter: 3 sigma about the mean over the 30 draws 7.94 mV (row
+  cmp_offset, 12 mV); at the corners -0.021 (tt), -0.031 (ss_cold), -0.030 (ss_hot), -0.007
   (ff_hot) mV without mismatch.
-- Each weight's error against its nominal, worst of the 30 draws, units: 480: -0.170, 256:
-  +0.132, 136: +0.064, 72: +0.054, 40: +0.038, 22: -0.054, 12: -0.025, 6: +0.032, 4: +0.021, 2:
-  +0.010, 1: +0.008, 1: +0.009 (rows werr_0 to werr_11); the largest relative error 0.91 % over the
-  draws, 0.19 % at the corners.
-- SNDR before trim (nominal words): 60.26 (tt), 60.32 (ss_cold), 59.95 (ss_hot), 60.11 (ff_hot)
-  dB; 59.77 to 60.32 dB over the 30 draws (row sndr_untrimmed). The measured weights lie within
+- Each weight's error against its nominal, worst of the 30 draws, units: 480: -0.176, 256:
+  +0.133, 136: +0.066, 72: +0.055, 40: +0.039, 22: -0.054, 12: -0.025, 6: +0.033, 4: +0.021, 2:
+  +0.011, 1: +0.008, 1: +0.009 (rows werr_0 to werr_11); the largest relative error 0.94 % over the
+  draws, 0.24 % at the corners.
+- Offset halves: A 63.5 and B 64.0 units in the trim's units (P's half A has 63 units).
+- SNDR before trim (nominal words): 60.25 (tt), 60.29 (ss_cold), 59.95 (ss_hot), 60.14 (ff_hot)
+  dB; 59.79 to 60.30 dB over the 30 draws (row sndr_untrimmed). The measured weights lie within
   0.2 unit of their nominals, so the trim words come out at or one word step from the nominal
-  words: in every run where the trim ran, the SNDR after trim equals the SNDR before trim to
-  three decimals.
+  words, and in every run the SNDR after trim equals the SNDR before trim to three decimals.
 
 ### Parameters the model used (F1, F10, R3)
 
 | corner | Ct/Cu | hold gain | hold offset (mV) | cmp offset (mV) | cmp noise (mV rms) | sampling noise (mV rms) | sampler HD2 / HD3 (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | 1220.09 | 0.99939 | 0.020 | 0.062 | 0.144 | 0.045 | -111.0 / -87.0 |
-| ss_cold | 1207.11 | 0.99894 | 0.013 | -0.031 | 0.107 | 0.035 | -116.4 / -87.1 |
-| ss_hot | 1207.24 | 0.99943 | 0.013 | -0.030 | 0.165 | 0.044 | -115.5 / -89.3 |
-| ff_hot | 1237.62 | 0.99996 | 0.032 | 0.074 | 0.180 | 0.056 | -109.7 / -87.1 |
+| tt | 1220.14 | 0.99939 | 0.020 | -0.021 | 0.144 | 0.045 | -117.0 / -87.2 |
+| ss_cold | 1207.15 | 0.99894 | 0.013 | -0.031 | 0.108 | 0.035 | -122.0 / -86.4 |
+| ss_hot | 1207.28 | 0.99944 | 0.014 | -0.030 | 0.165 | 0.044 | -120.3 / -89.9 |
+| ff_hot | 1237.69 | 0.99995 | 0.033 | -0.007 | 0.178 | 0.056 | -117.3 / -86.7 |
 
 One code is 2 Vref / (Ct/Cu): 1.639 mV at tt, 1.657 at ss_cold and ss_hot, 1.616 at ff_hot, so
 +-516 codes reach +-0.846, +-0.855, +-0.855 and +-0.834 V.
 
 ### Power and figure of merit
 
-RUN's power bench simulates the analog core on transistors with the logic in d_cosim, which
-draws nothing in the simulation: VDD 5.50 uA and VREFP 9.43 uA at tt, 1 MS/s, so the analog part
-takes 1.8 V x 5.50 uA + 1.0 V x 9.43 uA = 19.3 uW; in power-down 0.50 uA (VDD plus VREFP) at
-ff_hot. The logic's current is not in these figures (the gate netlist on kit cells is not built
-in RUN: signoff/pending). On the analog part alone the Walden figure of merit P / (2^ENOB fs) is
-23.0 fJ/step at tt (ENOB 9.72) and 23.4 fJ/step at ff_hot (ENOB 9.69); with the logic it will be
-higher.
+RUN's power bench (tt, 1 MS/s, the gate netlist with zeboc_core, one warm-up and one measured
+conversion): VDD 27.42 uA, of which the analog core 5.76 and the logic 21.66; VREFP 9.63 uA. So
+the macro takes 1.8 V x 27.42 uA + 1.0 V x 9.63 uA = 59.0 uW (49.4 uW from VDD). In power-down
+with the clock running, at ff_hot: 1.306 uA (logic 0.810, analog 0.496, VREFP 0.0006). The
+Walden figure of merit P / (2^ENOB fs) at tt (ENOB 9.716, the model after trim) is 70.1 fJ/step
+with the reference's power, 58.7 fJ/step from VDD alone.
 
 ## Plots
 
-Made by `make plots` (tools/plots.py) from RUN's folders, in doc/plots/:
+Made by `make plots` (tools/plots.py) from RUN's folders, in doc/plots/ (the layout by
+layout/plot_cdac.py from RUN's build/layout):
 - model_spectrum.png: the model's spectrum after trim at the corner with the lowest SNDR.
 - model_dnl_inl.png: the model's DNL and INL after trim by code density at the corner with the
   largest DNL.
@@ -153,4 +158,4 @@ Made by `make plots` (tools/plots.py) from RUN's folders, in doc/plots/:
 - wake_ss_cold.png: the wake sequence on transistors at ss_cold (PD, TRK, VALID).
 - settle_ss_cold.png, sampler_spectrum.png: DAC settling on the extracted array, the sampler's
   spectrum.
-- layout_cdac.png: the drawn array.
+- layout_cdac.png: the drawn array (the unit of P's half A on VSS in magenta).

@@ -10,15 +10,15 @@ signoff/pending.
 
 | id | finding (short) | test or run that shows it | status |
 |---|---|---|---|
-| F1 | model gain leaves out switch and comparator load and injection | row model_agreement (adc_ramp.model_err_lsb, every corner and 10 draws: model and transistors, same trim words, model noise off); the model bench and adc_ramp measure Ct/Cu, the hold step's gain and offset and the comparator offset on zeboc_core itself (benches/core_params.py) and print them | built: run in `make test`; model_err at most 1 LSB wherever the trim script gave words (README's table); the row is open where the trim script refuses the part (signoff/pending, failure note 19) |
+| F1 | model gain leaves out switch and comparator load and injection | row model_agreement (adc_ramp.model_err_lsb, every corner and 10 draws: model and transistors, same trim words, model noise off); the model bench and adc_ramp measure Ct/Cu, the hold step's gain and offset and the comparator offset on zeboc_core itself (benches/core_params.py) and print them | built: run in `make test`; model_err at most 1 LSB at every corner and draw (README's table, with its run); the trim script gives words at every corner and draw since the offset injection is 127.5 units (Design failures, note 19) |
 | F2 | model parameters from other decks than the transistor run | every parameter deck and the transistor run instantiate the same zeboc_core netlist in the same order under the same seed; adc_ramp and odc_levels print the comparator input device's delvto from both and fail if they differ; the parameter decks check it among themselves | built |
 | F3 | first trial not defined against the sampled state | sar_tb (DAC word sequence over every decision path, targets at all thresholds of decisions 1 to 5); adc_ramp levels | built: sar_tb and adc_ramp run in `make test` |
 | F4 | output formula ignored Q10.4; all-ones words could wrap | sar_tb: DOUT against a reference sum with nominal, +-10 %, random, all-zero and all-ones words | built |
-| F5 | one code is 2u, not FS/1024; range moves with cap corners | row range_ok (adc_ramp converts +-0.8 V unsaturated at every corner); adc_ramp prints lsb_mv; row codes_hit (the model's code-density ramp, 5 % beyond the converter's own range, hits every code 1 to 1022 after trim) | built; codes_hit open where the trim script refuses the part (signoff/pending) |
+| F5 | one code is 2u, not FS/1024; range moves with cap corners | row range_ok (adc_ramp converts +-0.8 V unsaturated at every corner; at the draws Ct/Cu moves by 0.01 %, so they convert the ramp only); adc_ramp prints lsb_mv; row codes_hit (the model's code-density ramp, 5 % beyond the converter's own range, hits every code 1 to 1022 after trim) | built and met at every corner (README's table, with its run) |
 | F6 | transmission-gate dead band and Ron variation at ss_cold | track bench: rows step_err (0.25 LSB) and sampler_sfdr (72 dB) at all four corners | built; met since the bootstrapped gate (R3) |
 | F7 | power-down not a defined reset; runt clock | wake bench (PD mid-conversion, PD in the VALID cycle, input changed in PD, releases at odd phases); sar_tb from random initial states; planted fault pd_keeps_done (power-down no longer clears the whole-conversion flag), caught by sar_logic (513 failures in sar_tb), and by wake_error in every CI run that aimed it there, the last on commit 2126be6 | built |
 | F8 | plain pfet pull-up near threshold at ss_cold | dac_settle at ss_cold and ss_hot, every group, both directions, on the extracted array | built |
-| F9 | trim script refused too little | trim tests (bench trim_tests, row trim_tests, 19 cases: synthetic weights, flipped sign, truncated record, no and half injection, and more); a planted fault drops the truncation check; sar_tb checks the trim mode (both conversions' DAC word sequences, XA and XB in every cycle, POL, power-down in either half) and a planted fault flips the ODC polarity (odc_polarity_flipped, caught by sar_logic); bench odc_levels converts four ramp levels in trim mode on transistors at tt and ss_cold against the model's D+ - D- (row odc_delta_err, 2 LSB) | built |
+| F9 | trim script refused too little | trim tests (bench trim_tests, row trim_tests, 19 cases: synthetic weights, flipped sign, truncated record, no and half injection, and more); a planted fault drops the truncation check; sar_tb checks the trim mode (both conversions' DAC word sequences, XA and XB in every cycle, POL, power-down in either half) and a planted fault flips the ODC polarity (odc_polarity_flipped, caught by sar_logic); bench odc_levels converts four ramp levels in trim mode on transistors at tt and ss_cold against the model's D+ - D- (row odc_delta_err, 2 LSB); the offset halves inject 127.5 units (P's half A has 63 units), so the trim script determines the weight-1 word (Design failures, note 19) | built |
 | F10 | SNDR budget open at hot corners | row cmp_noise_budget (0.3 mV at tt, ss_hot, ff_hot); row wiring_err of signoff/cdac.toml (0.05 unit); the model bench prints the comparator and sampling noise it uses at each corner and draw (cmp_noise_mv, samp_noise_mv, from .noise on zeboc_core) | built |
 | F11 | logic size cap left no power-down margin | row pd_current: the pd bench runs the logic's gate netlist from the flow (ORFS, flow/) on the kit's cell SPICE with zeboc_core, clock running; the flow bench prints the cell count (row logic_cells, 350), slack and violations (rows logic_setup, logic_hold, logic_violations); the power bench shows the gates converting (rows logic_converts, logic_converts_warmup, logic_valid_count) | built; pd_current met (figure in the README with its run); logic_cells missed, 408 against 350 after three attempts (Design failures, note 20; signoff/pending) |
 | F12 | CI run time near its limit | .ci/run prints the whole run's wall and CPU time and each bench's wall time (tools/timed.py); each bench states its simulated length in its header; adc_ramp and wake run at a 0.5 ns maximum step, wake_long's step follows the truncation error (before and after in their headers); power has one warm-up and one measured conversion (minutes = 45) | built; the whole run's time is in the README with its run (Design failures, note 22) |

@@ -34,7 +34,7 @@ a line; lines starting with `#` are comments. All 24 names, each once, no other,
     sn 5e-05       sampling noise, V rms differential
     ct_cu 1220.0   Ct/Cu of one side
     w0 480.0       ... w11 1.0: weights of decisions 0 .. 11, units
-    wa 64.0        offset half A, units
+    wa 63.5        offset half A, units (63 on P, 64 on N: the drawn array)
     wb 64.0        offset half B, units
     vos 0.0        comparator offset, V
     cn 0.00019     comparator noise, V rms
@@ -66,9 +66,9 @@ specification's "490 kHz").
 ## Runs
 
 `python3 benches/zeboc_model.py selftest --dir build/model_selftest` (Verilator 5.046, one thread,
-the machine shared): 35 s of wall time and 35 s of CPU, 20 s of it the build. Nominal parameters are g = 1,
-o = 0, Ct/Cu = 1220, nominal weights, wa = wb = 64, vos = 0, cn = 0.19 mV, sn = 0.05 mV, noise on,
-seed 1. "Perturbed" moves every weight by +-3 % (signs drawn with seed 3: 494.40 248.32 131.92
+the machine shared; on commit cac1287): 37 s of wall time and 31 s of CPU, the build included.
+Nominal parameters are g = 1, o = 0, Ct/Cu = 1220, nominal weights, wa = 63.5, wb = 64, vos = 0,
+cn = 0.19 mV, sn = 0.05 mV, noise on, seed 1. "Perturbed" moves every weight by +-3 % (signs drawn with seed 3: 494.40 248.32 131.92
 69.84 38.80 22.66 12.36 6.18 3.88 1.94 0.97 0.97).
 
 | figure | value |
@@ -78,22 +78,24 @@ seed 1. "Perturbed" moves every weight by +-3 % (signs drawn with seed 3: 494.40
 | nominal: SNDR, SFDR, ENOB | 60.00 dB, 82.66 dB, 9.675 |
 | nominal: DNL, INL by code density (70 272 samples) | 0.203, 0.130 LSB |
 | perturbed, nominal words: SNDR, SFDR, DNL | 33.31 dB, 36.86 dB, 1.639 LSB |
-| perturbed, trim mode record (seed 11) through the trim script: delta, residual | 127.97 LSB, 0.383 LSB rms |
-| perturbed, trimmed words' largest error against the true weights (scaled to 1032) | -0.041 unit |
-| perturbed, trimmed: SNDR, SFDR, ENOB, DNL, INL | 57.27 dB, 74.24 dB, 9.221, 0.968, 0.715 LSB |
+| perturbed, trim mode record (seed 11) through the trim script: delta, residual | 127.46 LSB, 0.374 LSB rms |
+| perturbed, trimmed words' largest error against the true weights (scaled to 1032) | -0.035 unit |
+| perturbed, trimmed: SNDR, SFDR, ENOB, DNL, INL | 57.23 dB, 73.97 dB, 9.214, 0.968, 0.695 LSB |
 | perturbed, ideal words (16 w rounded): SNDR, SFDR | 57.27 dB, 75.22 dB |
 
-Under Icarus 13 (`--sim icarus`) the same command gives the same figures and the same codes in
-7 min (419 s of CPU): the trim record and the density codes compare equal byte for byte; the
+Under Icarus 13 (`--sim icarus`) the same command gave the same figures and the same codes in
+7 min (419 s of CPU), with wa = 64 (before the drawn array's half A went to 63.5 units; not run
+again since): the trim record and the density codes compare equal byte for byte; the
 sine's input values differ in their last digit (each simulator's own sin), its codes do not.
 
-With weights off nominal, the trimmed SNDR equals that of ideal words: what is left below the
+With weights off nominal, the trimmed SNDR is within 0.1 dB of that of ideal words: what is left below the
 nominal 60.0 dB is the re-quantization of S to ten bits when the weights are not whole units
 (architecture, section 4: 0.29 LSB rms), and the same re-quantization sets DNL near 1 LSB.
-`python3 benches/zeboc_model.py sweep` (Verilator, 35 s, the build already made):
+`python3 benches/zeboc_model.py sweep` (Verilator, 46 s of CPU, the build already made; commit
+cac1287, offset half A 63.5 units):
 
 | weights | trimmed: SNDR, SFDR, DNL, INL | ideal words: SNDR, SFDR, DNL, INL |
 |---|---|---|
-| +-0.5 % | 57.11 dB, 70.62 dB, 0.891, 0.601 LSB | 57.10 dB, 71.68 dB, 0.891, 0.601 LSB |
-| +-1 % | 57.12 dB, 73.17 dB, 1.015, 0.555 LSB | 57.23 dB, 72.09 dB, 1.015, 0.590 LSB |
-| +-3 % | 57.27 dB, 74.24 dB, 0.968, 0.715 LSB | 57.27 dB, 75.22 dB, 0.936, 0.723 LSB |
+| +-0.5 % | 57.02 dB, 69.37 dB, 1.031, 0.607 LSB | 57.10 dB, 71.68 dB, 0.891, 0.601 LSB |
+| +-1 % | 57.18 dB, 72.65 dB, 1.015, 0.567 LSB | 57.23 dB, 72.09 dB, 1.015, 0.590 LSB |
+| +-3 % | 57.23 dB, 73.97 dB, 0.968, 0.695 LSB | 57.27 dB, 75.22 dB, 0.936, 0.723 LSB |
