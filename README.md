@@ -73,7 +73,11 @@ timed.py), the logic's flow 4.4 minutes wall and 9.5 CPU-minutes (build/flow/tim
 array's checks about 25 s; beside it the machine ran only two runs of the model's own self-test
 (about a minute each). The commits after cac1287 change only README, the datasheet, the plots
 and their printers (tools/results.py, layout/plot_cdac.py), model/README.md, the review table and
-the pending list's wording, nothing that a bench, the flow or signoff's checks read.
+the pending list's wording, nothing that a bench, the flow or signoff's checks read. The same
+check on a clean clone of commit 067c49d (empty HOME, an otherwise idle machine) exited 0 with
+the same verdicts and counts and the same value in every row (values.csv equal line for line):
+33.3 minutes wall and 180.9 CPU-minutes for all of `.ci/run` (/usr/bin/time), of which the whole
+converter's sign-off run 28.8 minutes wall and 172.1 CPU-minutes on 8 cores.
 
 The transistor rows run on the schematics of zeboc_tg, zeboc_drv and zeboc_cmp, the extraction
 (capacitance only) of the drawn array, and, for power and power-down, the logic's gate netlist
@@ -151,7 +155,7 @@ make test    # what CI runs: netlists, layout, model and the logic's gate netlis
              # ORFS) rebuilt, `signoff run signoff/cdac.toml` (the array: DRC, LVS,
              # extraction, its wiring row), `signoff run signoff/zeboc.toml` (every bench at its
              # corners, mismatch draws, planted faults), the run's wall and CPU time and each
-             # bench's wall time, the open list (about 38 minutes on 8 cores)
+             # bench's wall time, the open list (33 to 38 minutes on 8 cores)
 ```
 
 `make test` ends with signoff's verdicts. **Only SIGNOFF PASS is signed off.** Today the array

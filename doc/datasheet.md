@@ -66,7 +66,8 @@ message.
 
 Every figure in this section comes from one run (RUN below): `bash .ci/run` on a clean clone of
 commit cac1287, empty HOME, which exited 0 (the array SIGNOFF PASS; the whole converter SIGNOFF
-OPEN, 60 items passed, 0 failed, 2 open on the pending list). The transistor rows run on the
+OPEN, 60 items passed, 0 failed, 2 open on the pending list); the same check on a clean clone
+of commit 067c49d gave the same value in every row. The transistor rows run on the
 schematics of zeboc_tg, zeboc_drv and zeboc_cmp and on the extraction (capacitance only) of the
 drawn array zeboc_cdac; the power and power-down rows add the logic's gate netlist from the
 flow (ORFS, sky130_fd_sc_hd) on the kit's cell SPICE, elsewhere the logic runs in d_cosim. The
