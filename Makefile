@@ -19,17 +19,18 @@ build/netlists/%.spice: cells/%.sch cells/netlist.sh
 netlists: built-netlists
 	for c in $(LEAVES); do cp build/netlists/$$c.spice cells/$$c.spice; done
 
-# The capacitor array's layout, drawn by Magic from layout/zeboc_cdac.tcl into build/layout (GDS;
-# never committed). signoff/cdac.toml checks it (DRC, LVS, extraction) and zeboc.toml simulates
-# the extracted array.
-layout: build/layout/zeboc_cdac.gds
-build/layout/zeboc_cdac.gds: layout/zeboc_cdac.tcl
+# Drawn leaves: each layout/CELL.tcl is drawn by Magic into build/layout/CELL.gds (never
+# committed). signoff/CELL.toml checks each (DRC, LVS, extraction) and zeboc.toml simulates the
+# extractions.
+DRAWN := zeboc_cdac
+layout: $(DRAWN:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile "$$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
-	  layout/zeboc_cdac.tcl </dev/null >build/layout/magic.log 2>&1
-	@test -s $@ || { echo "Magic wrote no $@:"; grep -i -A3 error build/layout/magic.log | head -40; exit 1; }
-	@grep '^zeboc_cdac:' build/layout/magic.log
+	  layout/$*.tcl </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "Magic wrote no $@:"; grep -i -A3 error build/layout/$*.log | head -40; exit 1; }
+	@grep '^$*:' build/layout/$*.log
 
 # The real-number model (model/, with the product logic rtl/), built once by Verilator into
 # build/model; the benches that run it (model, adc_ramp, odc_levels) share this build. The
