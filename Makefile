@@ -22,7 +22,7 @@ netlists: built-netlists
 # Drawn leaves: each layout/CELL.tcl is drawn by Magic into build/layout/CELL.gds (never
 # committed). signoff/CELL.toml checks each (DRC, LVS, extraction) and zeboc.toml simulates the
 # extractions.
-DRAWN := zeboc_cdac
+DRAWN := zeboc_cdac zeboc_cmp zeboc_drv zeboc_tg
 layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -52,11 +52,15 @@ ramp: built-netlists layout model
 	signoff sim signoff/zeboc.toml adc_ramp --corner tt --samples 0
 	@grep '^# level' build/signoff/zeboc.sim.adc_ramp/spec/adc_ramp/tt/command.log
 
-# Two sign-off runs: the drawn array alone (DRC, LVS, extraction, its wiring row), then the
-# whole converter. Both run whatever the first gives; make fails if either fails.
-test: built-netlists layout model flow
+# Sign-off: each drawn leaf alone (DRC, LVS, extraction, its own row) while the flow builds the
+# logic's gate netlist, then the whole converter. Every run goes on whatever the others give;
+# make fails if any fails.
+LEAF_CONFIGS := cdac cmp drv tg
+test: built-netlists layout model
 	@rc=0; \
-	signoff run signoff/cdac.toml || rc=1; \
+	( $(MAKE) --no-print-directory flow >build/flow.out 2>&1; echo $$? >build/flow.rc ) & \
+	for c in $(LEAF_CONFIGS); do signoff run signoff/$$c.toml || rc=1; done; \
+	wait; cat build/flow.out; [ "$$(cat build/flow.rc)" = 0 ] || rc=1; \
 	python3 tools/timed.py signoff run signoff/zeboc.toml || rc=1; \
 	echo "== open items (signoff/pending) =="; \
 	cat signoff/pending; \

@@ -41,7 +41,7 @@ Prints:
   range_ok           1 when -0.8 V and +0.8 V convert unsaturated and in order (trimmed codes);
                      at the corners only
   lsb_mv, offset_lsb one code (from the +-0.7 V codes) and the 0 V-interpolated code against 512
-  delvto_tran_v, delvto_params_v   the comparator input device's delvto in the transistor run
+  delvto_tran_v, delvto_params_v   the delvto of the core's TRKB inverter NMOS in the transistor run
                      and in the parameter decks (F2); the bench fails if they differ
 and each level's codes as comments. When the trim script refuses the part (a refusal rule of
 trim/README.md), the transistors convert with nominal words, the refusal is printed as a
@@ -146,7 +146,7 @@ def dout_from_d(d, words):
 
 def transistor_codes(c, words, levels):
     """The transistor run with the words compiled into the logic; its codes (one a level, the
-    warm-up first) and the delvto of the comparator's input device."""
+    warm-up first) and the delvto of the core's TRKB inverter NMOS."""
     zr.compile_logic(c.dir, words=words)
     # Conversion n tracks from t_first + n*T_CONV for 3.5 T_CLK; its level is applied in the
     # previous conversion's hold phase (zeboc_run.level_deck). t_first is checked below against

@@ -8,7 +8,7 @@ corner, `.option seed`), $SIGNOFF_NETLIST, cells/zeboc_core.spice and one instan
 the only instance that draws mismatch; the bench's own elements are ideal sources, resistors
 and capacitors. The draws are taken in instance order, so each deck gets the draw of the whole
 converter's run (benches/zeboc_adc.spice wraps the same XCORE). Each deck prints the delvto of
-the comparator's input device XM1 and measure() fails if they differ.
+the core's TRKB inverter NMOS and measure() fails if they differ.
 
 Decks, in the order measure() runs them (CPU: CPU_NOTE below):
 1. weights (benches/weights_meas.py, called): each group's and offset half's weight, Ct/Cu
@@ -46,8 +46,9 @@ Decks, in the order measure() runs them (CPU: CPU_NOTE below):
       bootstrap capacitor of zeboc_tg is open and the gate sits at VDD, not at the input plus
       the boost; a voltage source across each bootstrap capacitor holds it at the voltage
       the hold deck's last track phase ended with (1.57 V at tt), so that the NMOS conducts as
-      when tracking (the operating point's gate-input voltage and both devices' gds are
-      printed: NMOS 9.3, 10.3, 8.8 mS, PMOS 0.66, 0.07, 1.45 mS at tt, ss_cold, ff_hot). Two
+      when tracking (the operating point's gate-input voltage is printed; on the schematic
+      switch the devices' gds were NMOS 9.3, 10.3, 8.8 mS, PMOS 0.66, 0.07, 1.45 mS at tt,
+      ss_cold, ff_hot, which the extracted switch's renumbered devices no longer name). Two
       outputs: v(topp, topn) (samp_noise_top), and the held difference
       that the sampled charge leaves once the bottom plates are back at their driven levels,
       v(topp) - v(topn) - sum_k (C_k / Ct)(v(bp_k) - v(bn_k)), C_k / Ct from the weights
@@ -62,8 +63,9 @@ Decks, in the order measure() runs them (CPU: CPU_NOTE below):
       (these forcing elements hang on resistors switched from 1e15 to 1 mohm for this run);
       output I(DP) - I(DN), input-referred, weighted by sinc^2(pi f T_int) and integrated;
       plus the reset kT/C term 2kT / C / A^2 (C = Id T_int / Vthn, A = gm Vthn / Id). Vthn:
-      the cross NMOS XM3 itself, source at DP, gate and drain at VDD, where its drain current
-      is 0.1 uA x W/L (a DC sweep of DP; the same definition as cmp_noise's reference device).
+      cmp_noise's reference device, an nfet_01v8 of the cross NMOS's size (W 2, L 0.3) with gate
+      and drain at VDD and 0.1 uA x W/L out of its source (until the leaves were drawn, the
+      cell's own XM3 in a DC sweep of DP; the extracted comparator renumbers its devices).
       T_int: from the hold deck's evaluation nearest the threshold, CMPCK crossing VDD/2 to the
       mean of DP and DN crossing VDD - Vthn. No S-curve.
 4. hd (harmonics=True only): the track bench's method made short. -1 dBFS sine (0.713 V peak
@@ -88,7 +90,8 @@ Numerics. hold: gear, reltol 1e-4, maximum step 2 ns; against reltol 1e-5 and 1 
 CPU) g moved by 4e-6, o by 0.6 uV, the held levels by 3 uV, and the threshold by 0.09 mV, the
 size of its bracket (at tt the numerics decide an input of 0.02 mV either way). hd: reltol
 1e-4 as the track bench, maximum step 4 ns; against 1 ns (twice the CPU) HD3 moved 0.06 dB
-and h3 0.7 %. Both with device bypass (`.option bypass=1`); against the same decks without it
+and h3 0.7 %. Both with device bypass (`.option bypass=1`) until the leaves were drawn; the hd
+deck then dropped it (a moving input, design review R11). Against the same decks without it
 (the model bench at tt, `signoff sim signoff/zeboc.toml model --corner tt --samples 0 -j 1`,
 on commit 2126be6 with only these settings changed, side by side with the commit's own run on the same machine load): g and o the same to 1e-6 and 0.03 uV, the threshold -0.021 against +0.062 mV
 (within its 0.085 mV bracket), HD2 -110.8 against -110.1 dBc, HD3 -86.81 against -86.96 dBc,
@@ -148,7 +151,6 @@ T_MAX_HOLD = 2e-9
 # noise deck
 F_LO, F_HI, PTS_DEC = 1e3, 100e9, 20
 I_VTH = 0.1e-6 * 2.0 / 0.3      # threshold current of the cross NMOS XM3 (W 2, L 0.3)
-M3 = "m.xcore.xcmp.xm3.msky130_fd_pr__nfet_01v8"
 # hd deck
 F_IN = 2007 / 4096 * 1e6        # 489.99 kHz
 A_IN = 0.713                    # V peak differential (-1 dBFS)
@@ -307,6 +309,9 @@ def noise_deck(c, vboot, alpha):
         "Hp np 0 Vsdp 1",
         "Hn nn 0 Vsdn 1",
         "Eo nout 0 np nn 1",
+        # Vthn reference: the cross NMOS's size, gate and drain at VDD, 0.1 uA x W/L (cmp_noise's)
+        "XREF vdd vdd vsr 0 sky130_fd_pr__nfet_01v8 L=0.3 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        f"IREF vsr 0 {I_VTH:.6e}",
         ".option sparse",
     ]
     sw = ["rfp", "rfn", "rfdp", "rfdn", "rflp", "rfln"]
@@ -316,10 +321,8 @@ def noise_deck(c, vboot, alpha):
         "op",
         "let gp = v(xcore.xswp.g) - v(vinp)",
         "let gn = v(xcore.xswn.g) - v(vinn)",
-        "let gdsn = @m.xcore.xswp.xmn.msky130_fd_pr__nfet_01v8_lvt[gds]",
-        "let gdsp = @m.xcore.xswp.xmp.msky130_fd_pr__pfet_01v8[gds]",
         "let tkv = v(tk)",
-        "echo core_params_op_track = $&gp $&gn $&gdsn $&gdsp",
+        "echo core_params_op_track = $&gp $&gn",
         "echo core_params_temp_c = $&tkv",
         "delete all",
         f"noise v(xcore.topp,xcore.topn) vsp {noise}",
@@ -332,11 +335,8 @@ def noise_deck(c, vboot, alpha):
     ] + [
         "alter vtrk dc = 0",
         f"alter vck dc = {vdd:g}",
-        f"save all @{M3}[id]",
-        f"dc vhp {vdd - 0.1:g} {vdd - 1.0:g} -5m",
-        f"let idm3 = @{M3}[id]",
-        f"meas dc vsx when idm3={I_VTH:.6e}",
-        f"let vthn = {vdd:g} - vsx",
+        "op",
+        f"let vthn = {vdd:g} - v(vsr)",
         "let vh = " + f"{vdd:g} - vthn/2",
         "echo core_params_vthn = $&vthn",
         "alter vhp dc = $&vh",
@@ -373,7 +373,8 @@ def hd_deck(c, s):
         f"Bsn srcn 0 V={CM}-{A_IN / 2:.6g}*sin({arg})",
         "Rsp srcp vinp 50",
         "Rsn srcn vinn 50",
-        f".option reltol={RELTOL_HD:g} bypass=1",
+        # no device bypass on a moving input (design review R11): it moved HD3 by 0.15 dB
+        f".option reltol={RELTOL_HD:g}",
     ]
     vec = ["v(xcore.topp)", "v(xcore.topn)", "v(srcp)", "v(srcn)", "v(trk)"]
     lines += control(vec, [f"tran 0.1n {s['stop']:.6e} 0 {T_MAX_HD:.1e}"]
@@ -542,8 +543,8 @@ def t_int(c, hold, vthn):
 def noise_figures(c, text, hold):
     import numpy as np
     r = {}
-    gp, gn, gds_n, gds_p = printed(text, "op_track", "noise", 4)
-    r["op_track"] = {"g_minus_in_v": (gp, gn), "gds_nmos_s": gds_n, "gds_pmos_s": gds_p}
+    gp, gn = printed(text, "op_track", "noise", 2)
+    r["op_track"] = {"g_minus_in_v": (gp, gn)}
     t_k = printed(text, "temp_c", "noise") + 273.15
     top = read_dat(os.path.join(c.dir, "noise_top.dat"), ["frequency", "onoise_spectrum"])
     smp = read_dat(os.path.join(c.dir, "noise_smp.dat"), ["frequency", "onoise_spectrum"])
@@ -671,8 +672,7 @@ def print_figures(p):
         print(f"# threshold search {k}: held difference {v * 1e3:+.5f} mV, CMPP {d}")
     op = p["op_track"]
     print(f"# noise deck, tracking: gate - input {op['g_minus_in_v'][0]:.4f} / "
-          f"{op['g_minus_in_v'][1]:.4f} V, gds NMOS {op['gds_nmos_s'] * 1e3:.3f} mS, "
-          f"PMOS {op['gds_pmos_s'] * 1e3:.3f} mS")
+          f"{op['g_minus_in_v'][1]:.4f} V")
     for name, sec in p["cpu_s"].items():
         print(f"# ngspice CPU, {name} deck: {sec:.1f} s")
     errs = [wk - n for wk, n in zip(p["weights"], wm.UNITS)]
@@ -707,7 +707,7 @@ def print_figures(p):
                 ("sampler_h2_phase_deg", p["h2_phase_deg"], ".1f"),
                 ("sampler_h3_phase_deg", p["h3_phase_deg"], ".1f"),
                 ("sampler_gain", p["hd_gain"], ".6f")]
-    out.append(("delvto_cmp_m1_v", p["delvto"], ".6e"))
+    out.append(("delvto_v", p["delvto"], ".6e"))
     for name, v, fmt in out:
         if not math.isfinite(v):
             zr.die(f"{name} is not a number")

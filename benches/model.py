@@ -23,7 +23,7 @@ and about 82 000 model conversions (Verilator; the model is built once from its 
 
 Prints, besides the figures above: the parameters it used, among them ct_cu, hold_gain,
 hold_offset_mv, cmp_offset_mv, cmp_noise_mv, samp_noise_mv, sampler_hd2_dbc, sampler_hd3_dbc
-(F1, F10, R3), delvto_cmp_m1_v (F2), werr_K_units and werr_max_pct, wa_units, wb_units, and
+(F1, F10, R3), delvto_v (F2), werr_K_units and werr_max_pct, wa_units, wb_units, and
 the trim script's delta and residual. Exits non-zero when a simulation fails, the trim script
 faults, or a line is missing. When the trim script refuses the
 part (a refusal rule of trim/README.md), the figures before trim are printed, the ones after

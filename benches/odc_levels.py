@@ -18,7 +18,7 @@ Prints: odc_delta_err_lsb (largest |(D+ - D-) on transistors - (D+ - D-) on the 
 levels, in units of one code), delta_mean_lsb (the transistors' mean D+ - D-), and each level's
 codes as comments. Exits non-zero when a simulation fails, a code is missing, POL does not
 alternate 1, 0 with both codes of a pair from one sample, or the two runs' mismatch draws differ
-(delvto of the comparator's input device, design review F2).
+(delvto of the core's TRKB inverter NMOS, design review F2).
 """
 import os
 import re

@@ -40,8 +40,9 @@ Vsp srcp 0 1.05
 Vsn srcn 0 0.75
 Rsp srcp vinp 50
 Rsn srcn vinn 50
-* KLU: the same figure as the default solver in less than half the CPU time; bypass (see above).
-.option klu bypass=1
+* KLU: the same figure as the default solver in less than half the CPU time. No device bypass
+* (design review R11): a numerical setting stays only where it is shown to move no figure.
+.option klu
 .control
 set num_threads=1
 save i(Vdd) i(Vddl) i(Vrp) v(clk) v(trk)

@@ -72,9 +72,13 @@ Vsp srcp 0 0.95
 Vsn srcn 0 0.85
 Rsp srcp vinp 50
 Rsn srcn vinn 50
-* KLU: the default solver's figures in less than half its CPU time. trtol=1 (default 7): the
-* time step follows the comparator's and the flops' regeneration; bypass (see above).
-.option klu trtol=1 bypass=1
+* KLU: the default solver's figures in less than half its CPU time. No device bypass (design
+* review R11): it moved idd_ua by 1.1 % in the runs above. trtol=2 (default 7): the time step
+* follows the comparator's and the flops' regeneration. Side by side on one netlist (drawn array,
+* schematic leaves, 416 cells): trtol 1 idd_ua 27.750 (analog 5.902, logic 21.848), iref_ua
+* 9.761, D 578 units, 2013 s wall; trtol 2 27.716 (5.840, 21.876), 9.758, D 576, 1382 s; trtol 3
+* 28.098, D 581, 1298 s. dout_err 0 and valid_count 2 in all; this input's ideal D is 577.2.
+.option klu trtol=2
 .control
 set num_threads=1
 save i(Vdd) i(Vddl) i(Vrp) v(vddl) v(clk) v(trk) v(valid)

@@ -11,10 +11,12 @@
 *   conversion 1        0 V from the start of its track phase: the full-scale step
 *   conversion 2        0 V again; in its hold phase X7 (40 units) is set at 2.5 us and
 *                       cleared at 2.9 us, so the post script measures one code 2u = step/40
-*   conversions 3..66   -1 dBFS sine, 0.713 V peak differential, 31/64 MHz = 484.375 kHz:
-*                       31 cycles in 64 conversions, coherent, every sample at its own phase
-* Simulated length: 67 conversions = 67 us; about 2 minutes at one thread on this machine
-* (signoff sim, tt, ss_cold, ss_hot each 2.0 min).
+*   conversions 3..34   -1 dBFS sine, 0.713 V peak differential, 15/32 MHz = 468.75 kHz:
+*                       15 cycles in 32 conversions, coherent, every sample at its own phase
+* Simulated length: 35 conversions = 35 us. Before, 64 samples of 31/64 MHz (67 us); side by
+* side at ss_cold on one netlist (signoff sim, --samples 0 -j 1, two runs at once): 64 samples
+* sampler_sfdr_db 87.41, hd3 -87.41 dBc, hold_drift_lsb 0.0006, step_err_lsb 0.0207,
+* tg_stress_v 1.932, 10.5 min wall; 32 samples 87.68, -87.68, 0.0004, 0.0207, 1.934, 5.5 min.
 *
 * Written to the run folder (track.dat, one time column): both top plates, both ideal source
 * nodes, TRK and TRKB; and (stress.dat) every node of the P-side switch XSWP, its ports and its
@@ -28,7 +30,7 @@
 * Defaults for a run by hand; signoff's later .param lines win.
 .param vdd=1.8 vrefp=1.0 vrefn=0.0
 .param tcv=1u ttrk=218.75n tedge=0.2n
-.param fin='31/(64*tcv)' apk=0.3565
+.param fin='15/(32*tcv)' apk=0.3565
 
 VDD VDD 0 {vdd}
 VRP VREFP 0 {vrefp}
@@ -74,7 +76,7 @@ set num_threads=1
 save v(xcore.topp) v(xcore.topn) v(sp) v(sn) v(trk) v(xcore.trkb) v(vinp) v(vdd)
 save v(xcore.xswp.g) v(xcore.xswp.ct) v(xcore.xswp.cb) v(xcore.xswp.np) v(xcore.xswp.mid)
 save v(xcore.xswp.pw) v(xcore.xswp.nw) v(xcore.xswp.td)
-tran 0.1n 67u 0 1n
+tran 0.1n 35u 0 1n
 set wr_singlescale
 set wr_vecnames
 wrdata track.dat v(xcore.topp) v(xcore.topn) v(sp) v(sn) v(trk) v(xcore.trkb)

@@ -6,14 +6,14 @@ at 218.75 ns; TRKB has risen and both devices are off by then).
 
   step_err_lsb     conversion 1: input steps from -0.8 V to 0 V at the start of its track
                    phase; |held difference - 0 V| (an ideal sampler holds 0 V), in codes.
-  sampler_sfdr_db  conversions 3..66: 31 cycles of a -1 dBFS sine in 64 samples (coherent);
-                   DFT of the 64 held differences, no window; fundamental over the largest
+  sampler_sfdr_db  conversions 3..34: 15 cycles of a -1 dBFS sine in 32 samples (coherent);
+                   DFT of the 32 held differences, no window; fundamental over the largest
                    other bin, DC excluded.
   hold_drift_lsb   the same conversions: largest |held difference(t) - held difference at the
                    read point| for t from the read point to 950 ns (cycle 15, last decision).
   sampler_hd2_dbc, sampler_hd3_dbc
                    the second and third harmonics of the same DFT against the fundamental, in
-                   dBc (bins 2*31 and 3*31 folded into 64 samples: 2 and 29). The model takes
+                   dBc (bins 2*15 and 3*15 folded into 32 samples: 2 and 13). The model takes
                    them (design review R3).
   lsb_mv           the measured code 2u.
   tg_stress_v      from stress.dat: the largest voltage across any two terminals (drain, gate,
@@ -31,7 +31,7 @@ import numpy as np
 TCV = 1e-6            # one conversion
 T_READ = 240e-9       # read point in a conversion, 21.25 ns after TRK falls
 T_LAST = 950e-9       # last decision (cycle 15)
-N_SINE, FIRST_SINE, CYCLES = 64, 3, 31
+N_SINE, FIRST_SINE, CYCLES = 32, 3, 15
 
 
 def fail(message):

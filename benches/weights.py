@@ -20,7 +20,7 @@ script normalises; decision k = 0 is the 480 group (X11), k = 11 the last 1 (X0)
   swing_err_pct        full swing (the twelve groups from all 0 to all 1) against the sum of
                        the twelve steps, %: the second-order nonlinearity of the top plates
   step_mismatch_units  largest difference between a pin's toggling and return edge, units
-  delvto_cmp_m1_v      delvto of zeboc_cmp's input device XM1, V (the draw's fingerprint, F2)
+  delvto_v             delvto of the core's TRKB inverter NMOS, V (the draw's fingerprint, F2)
 and each weight as a comment. Exits non-zero when ngspice fails, a file or line is missing, or
 a level has not settled (its last two 20 ns means differ by over SETTLE_PPM of its step).
 """
@@ -57,7 +57,7 @@ def main():
     print(f"code_mv = {r['code_mv']:.5f}")
     print(f"swing_err_pct = {r['swing_err_pct']:.4f}")
     print(f"step_mismatch_units = {r['step_mismatch_units']:.5f}")
-    print(f"delvto_cmp_m1_v = {r['delvto_v']:.6e}")
+    print(f"delvto_v = {r['delvto_v']:.6e}")
 
 
 if __name__ == "__main__":

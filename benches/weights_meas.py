@@ -44,10 +44,10 @@ bench at tt (`signoff sim signoff/zeboc.toml model --corner tt --samples 0 -j 1`
 weights within 0.006 unit (the 480 group; werr_max_pct 0.187 against 0.153), Ct/Cu 1220.135
 against 1220.090, levels settled to 39 ppm of their steps (limit 1000), 22.6 s against 31.6 s.
 
-Also read: delvto of the comparator's input device XM1 (nfet_01v8_lvt in zeboc_cmp),
-@m.xcore.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto], which the benches that run the model
-print too, to show the same mismatch draw (F2). The name holds while zeboc_cmp is simulated from its
-schematic; an extracted comparator renumbers its devices.
+Also read: delvto of the core's TRKB inverter NMOS (XMTI_N, a schematic device of
+cells/zeboc_core.spice), @m.xcore.xmti_n.msky130_fd_pr__nfet_01v8[delvto], which the benches
+that run the model print too, to show the same mismatch draw (F2). The comparator's input device
+served until the leaves were drawn: an extracted leaf renumbers its devices.
 """
 import os
 import re
@@ -76,7 +76,7 @@ T_EDGE = 0.2e-9
 T_MAX = 2e-9              # maximum time step
 RELTOL = 1e-4
 METHOD = "gear"
-DELVTO_DEV = "m.xcore.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt"
+DELVTO_DEV = "m.xcore.xmti_n.msky130_fd_pr__nfet_01v8"
 DAT = "weights.dat"
 
 

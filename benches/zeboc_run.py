@@ -77,8 +77,9 @@ def compile_logic(run_dir, words=NOMINAL_WORDS, trim_mode=0, name="zeboc_logic.v
 # crosses VDD/2 rising at 62.5 ns * n (0.12 V/ns there) gives the logic the same edges as a
 # pulse. A pulse source is not used: its breakpoints, meeting d_cosim's own event breakpoints,
 # stop ngspice with "timestep too small" (doc/failures.md).
-# the comparator input device of the whole converter (delvto printed to show the mismatch draw)
-DELVTO_DEV = "m.xadc.xcore.xcmp.xm1.msky130_fd_pr__nfet_01v8_lvt"
+# A schematic device of the core (the TRKB inverter's NMOS): its delvto, printed by every run,
+# shows the mismatch draw. The extracted leaves renumber their own devices.
+DELVTO_DEV = "m.xadc.xcore.xmti_n.msky130_fd_pr__nfet_01v8"
 CLOCK = "Vclk clk 0 sin({vdd/2} 1.2 16meg 0 0 0)"
 
 
@@ -93,9 +94,6 @@ def deck_head(c, title):
         "Vdd vdd 0 {vdd}",
         "Vrp vrefp 0 {vrefp}",
         "Vrn vrefn 0 {vrefn}",
-        # device bypass: a device whose terminal voltages have not moved beyond the tolerances
-        # keeps its last evaluation (adc_ramp's header gives the before and after)
-        ".option bypass=1",
         CLOCK,
     ]) + "\n"
 
@@ -125,7 +123,7 @@ def level_deck(c, title, levels, period, t_max, save, dat, vectors, tag):
     ahead of its track phase, in the previous sample's last conversion, off the clock edges, so
     that no source breakpoint meets a logic event. The run ends 2.5 cycles after the last
     sample's period. `save` and `vectors` are node lists for `save` and for `wrdata` into `dat`;
-    the comparator input device's delvto is echoed as `<tag>_delvto_v` (design review F2)."""
+    the core's delvto device is echoed as `<tag>_delvto_v` (design review F2)."""
     t_first = first_sample_start()
     pts_p, pts_n = [], []
     for n, v in enumerate(levels):
@@ -136,10 +134,20 @@ def level_deck(c, title, levels, period, t_max, save, dat, vectors, tag):
         pts_p += [(t_change, pts_p[-1][1]), (t_change + 1e-9, CM + v / 2)]
         pts_n += [(t_change, pts_n[-1][1]), (t_change + 1e-9, CM - v / 2)]
     t_stop = t_first + len(levels) * period + 2.5 * T_CLK
+    return converter_deck(c, title, pwl(pts_p), pwl(pts_n), t_stop, t_max, save, dat, vectors,
+                          tag)
+
+
+def converter_deck(c, title, source_p, source_n, t_stop, t_max, save, dat, vectors, tag,
+                   options=""):
+    """Deck text: the converter (deck_head) with PD released at T_PD, each input driven through
+    50 ohm by the source given (ngspice source text), a transient to t_stop at a maximum step
+    t_max, the delvto echo and wrdata of `vectors` into `dat`. `options` is an extra line."""
     return deck_head(c, title) + "\n".join([
+        options,
         f"Vpd pd 0 pwl(0 {{vdd}} {T_PD:.5e} {{vdd}} {T_PD + 0.2e-9:.5e} 0)",
-        f"Vsp srcp 0 {pwl(pts_p)}",
-        f"Vsn srcn 0 {pwl(pts_n)}",
+        f"Vsp srcp 0 {source_p}",
+        f"Vsn srcn 0 {source_n}",
         "Rsp srcp vinp 50",
         "Rsn srcn vinn 50",
         ".control",

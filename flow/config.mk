@@ -38,7 +38,7 @@ export REMOVE_ABC_BUFFERS    = 1
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(ZEBOC_SLOW_LIB)
 export FAST_LIB_FILES = $(ZEBOC_FAST_LIB)
-export HOLD_SLACK_MARGIN  = 0.05
+export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.5
 
 # W[167:0] and TRIM are static and the block sits beside the analog core: no port buffers
@@ -56,7 +56,8 @@ export PLACE_DENSITY    = 0.60
 # the timing (setup slack over 4 ns on the longest path) does not need; repair_design after
 # placement still sizes and buffers for slew, capacitance and fanout.
 export GPL_TIMING_DRIVEN = 0
-export NUM_CORES       := $(shell nproc)
+# Two threads: the same gate netlist and report as nproc (8) threads in 595 CPU-s against 728
+export NUM_CORES       = 2
 
 # The clock trees, below the clock gates only (flow/cts_nets.tcl sets CTS_ARGS): small clock
 # buffers, no latency balancing, no dummy loads, no non-default rule (with one, repair_timing

@@ -8,6 +8,10 @@ create_clock -name clk -period $period [get_ports CLK]
 set_clock_uncertainty 0.25 [get_clocks clk]
 set_input_transition 0.2 [get_ports CLK]
 
+# On-chip variation: 5 % derate on every cell and wire, early and late
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
 # W[167:0] and TRIM are static (architecture, section 2): set before PD falls, never changed
 # while converting.
 set_false_path -from [get_ports {W[*] TRIM}]

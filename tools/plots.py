@@ -17,6 +17,10 @@ try:
 except ImportError:
     sys.exit("plots.py: matplotlib is missing (pip install matplotlib)")
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                "benches"))
+import track_post  # noqa: E402
+
 RUN = os.path.join("build", "signoff", "zeboc", "spec")
 OUT = os.path.join("doc", "plots")
 T_CONV = 1e-6
@@ -108,11 +112,13 @@ def sampler():
         names, d = load("track", corner, "track.dat")
         t = d[:, names.index("time")]
         vd = d[:, names.index("v(xcore.topp)")] - d[:, names.index("v(xcore.topn)")]
-        held = np.array([np.interp(k * T_CONV + 240e-9, t, vd) for k in range(3, 67)])
+        held = np.array([np.interp(k * T_CONV + track_post.T_READ, t, vd)
+                         for k in range(track_post.FIRST_SINE,
+                                        track_post.FIRST_SINE + track_post.N_SINE)])
         spec = np.abs(np.fft.rfft(held))
         db = 20 * np.log10(np.maximum(spec, 1e-12) / spec.max())
         ax.plot(np.arange(len(db)), db, "o-", ms=3, label=corner)
-    ax.set_xlabel("bin (64 held samples, signal in bin 31)")
+    ax.set_xlabel(f"bin ({track_post.N_SINE} held samples, signal in bin {track_post.CYCLES})")
     ax.set_ylabel("dB below the signal")
     ax.set_ylim(-110, 5)
     ax.set_title("Sampler: held top-plate difference, -1 dBFS sine")

@@ -373,3 +373,81 @@ each group's weight error from wiring, limit 0.05 unit, F10) on each version of 
   cross-check at 20 evaluations a level; adc_ramp's ends +-0.8 V converted at the corners only
   (row range_ok); the planted fault pd_keeps_done aimed at the logic bench instead of the wake
   bench (which caught it too, 5 to 6 CPU-minutes a rerun).
+
+## 23. The extracted driver simulated as one copy in every group
+- Symptom: with the drawn zeboc_drv keyed in, dac_settle at ss_cold printed no figure ("X11
+  rise did not settle within the window"): the 480 group's bottom plate rose to 0.21 V in
+  19 ns. One extracted unit placed with m = 30 drew the DC current of one unit.
+- Cause: ngspice applies a subcircuit's m by rewriting the netlist before it reads it. It adds
+  m={m} to the device lines of every subcircuit that some X line calls with an explicit m, and
+  it does this once, on the lines as written. zeboc_core calls zeboc_drv with m, so the kit
+  subcircuit calls inside the extracted cell get m={m}, but the kit's own subcircuits
+  (nfet_01v8, pfet_01v8, pfet_01v8_lvt) are rewritten only if the deck also calls them with an
+  explicit m. The xschem netlists write m=1 on every device, so the schematic worked; signoff's
+  extracted netlists write none, and no other line of the deck calls pfet_01v8_lvt. A
+  five-line deck shows it: an lvt PMOS inside a subcircuit placed with m = 30 draws 21.8 uA,
+  the current of one copy, until one more line calls pfet_01v8_lvt with m=1 (654 uA).
+- Fix: cells/zeboc_core.spice calls each kit MOS subcircuit of the drivers with an explicit
+  m=1: its own inverters (nfet_01v8, pfet_01v8) and XMLVT, an off pfet_01v8_lvt with every
+  terminal on VREFP. Placing the copies as separate instances would have simulated 632 driver
+  devices instead of 112.
+
+## 24. Comparator layout: a split net and a 0.13 mV offset from one track
+- Symptom: the first LVS of zeboc_cmp found three lvt devices against two and unmatched nets;
+  once it matched, the extracted cell's systematic offset at tt was +0.129 mV (`signoff run
+  signoff/cmp.toml`).
+- Cause: the mirrored half of the script put both trunks' vias on DP's track rows, so DN's
+  right trunk missed its tracks. Then DP's far track under the lower row of the input quad ran
+  beside TL for 3.16 um against 1.58 um for DN's, so DP carried 0.33 fF more to TL.
+- Fix: each side has its own track rows, and DN's far track continues 1.8 um past its via as a
+  balancing stub (DP-TL and DN-TL then within 0.01 fF); the offset is +0.012 mV. With the stub
+  run to the end of TL the offset was -0.10 mV, so its length was set from the extraction.
+
+## 25. Driver layout: contacts of the guard rings broke the metal rules
+- Symptom: mcon.2, met1.1 and met1.6 errors in both DRC decks on the first zeboc_drv
+  (`signoff run signoff/drv.toml --only drc`).
+- Cause: with contacts on two sides of a ring the kit's generator put its corner contacts too
+  close and left a metal notch; the unused gate contact pads were under the minimum met1 area.
+- Fix: contacts on one side of each ring with met1 rails drawn along the ring's edges, and the
+  unused pads enlarged.
+
+## 26. The drawn switch coupled its input into the held top plate
+- Symptom: with the extracted zeboc_tg the track bench's hold_drift_lsb was 1.23 at ss_cold on
+  the first layout, then 0.359 at ss_cold and 0.594 at ff_hot (limit 0.25); on the schematic it
+  is 0.0006 (`signoff sim signoff/zeboc.toml track --corner ss_cold,ff_hot --samples 0`).
+- Cause: the extraction couples IN to OUT directly, which the schematic does not. IN and OUT
+  first ran side by side (6.75 fF); with OUT leaving the other way and MN and MP strapped on half
+  of each strip, 2.17 fF remains (Cw0 IN OUT), most of it the interleaved source and drain
+  fingers. The held difference then follows the input by that fraction of Ct.
+- Fix: a cancellation from each input to the other side's top plate in zeboc_core, which takes
+  the same charge differentially. Tried side by side at ss_cold on one netlist: an ideal 2.17 fF
+  gave 0.001 LSB and always-off copies of the extracted switch 0.0012 LSB, so the coupling is
+  linear; the copies add 56 devices to every core deck. The smallest kit MIM (1 x 1 um) gave
+  0.212 LSB at ss_cold and 0.053 at ff_hot: it follows the MIM's own cap corner, about 3.4 fF at
+  ss_cold, while the extracted wiring has no corner. Taken: three of the kit's smallest metal
+  finger caps (cap_vpp_01p8x01p8_m1m2_noshield, 0.78 fF each at tt), whose corner is the metal's.
+
+## 27. Device bypass moved the conversion, and a check of the sample alone missed it
+- Symptom: design review R11 measured a transistor-level sine losing 3 dB of SINAD and 0.4 % of
+  amplitude to `.option bypass=1` in the whole-converter decks' head. The first moving-input
+  check compared only the held sample (the core tracking a 437.5 kHz sine, X held) and read
+  0.017 LSB without bypass and 0.024 with it: it passed either way.
+- Cause: bypass acts on the drivers' settling and the decisions, not on the sampler. A run of
+  the whole converter with its logic at reltol 1e-5 did not finish in 30 minutes.
+- Fix: bypass is dropped from the whole-converter decks (zeboc_run.deck_head, power, pd) and
+  the harmonics deck. The bench numerics converts 16 samples open loop on zeboc_core (the trial
+  words of an ideal search on the known input, so both runs see one stimulus) and compares the
+  top-plate difference at the sample and before every decision with reltol 1e-5 and no bypass.
+  At tt (`signoff sim signoff/zeboc.toml numerics --corner tt --samples 0`): the benches'
+  settings 0.0347 LSB with the comparator evaluating, 0.0118 with it in reset; with bypass
+  0.108 and 0.125 LSB, over the row's 0.1. The row runs with the comparator in reset, which
+  costs 834 CPU-seconds against 1316. The DC parameter decks (weights and hold) keep bypass:
+  against the same decks without it their figures moved by at most 0.006 unit and 1e-6 of gain
+  (benches/weights_meas.py and benches/core_params.py give the runs).
+
+## 28. A clock coupling pushed the switch's delay node below VSS
+- Symptom: with the drawn zeboc_tg, TD fell 0.086 V below VSS at the fall of TRK at ff_hot and
+  MDP saw 2.066 V (track bench at ff_hot).
+- Cause: 2.1 fF of wiring between TRK and TD.
+- Fix: TD's track runs between VDD and a new VSS shield track (0.97 fF to TRK); TD reaches
+  -0.048 V.

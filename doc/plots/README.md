@@ -16,8 +16,11 @@ named in the README's results table.
   d_cosim).
 - settle_ss_cold.png: the top-plate difference after the 480 group's X edge, both directions,
   at ss_cold (dac_settle, extracted array), against +-0.25 LSB.
-- sampler_spectrum.png: spectrum of the 64 held top-plate differences of a -1 dBFS sine
+- sampler_spectrum.png: spectrum of the 32 held top-plate differences of a -1 dBFS sine
   (track) at tt and ss_cold.
 - layout_cdac.png: the capacitor array zeboc_cdac as `make layout` draws it, by
   layout/plot_cdac.py (not by tools/plots.py): the placement of every unit by side and group, and
   the layout's lower-left corner rendered by KLayout.
+- layout_zeboc_cmp.png, layout_zeboc_drv.png, layout_zeboc_tg.png: the comparator, one driver
+  unit and the sampling switch as `make layout` draws them, rendered by KLayout through
+  layout/plot_leaf.py (`python3 layout/plot_leaf.py CELL "TITLE"`, not by tools/plots.py).
