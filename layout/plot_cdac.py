@@ -7,13 +7,13 @@ Run: python3 layout/plot_cdac.py [out.png]   (needs matplotlib and the klayout m
 import sys
 
 import klayout.db as db
-import klayout.lay as lay
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from matplotlib.colors import ListedColormap  # noqa: E402
+from plot_leaf import render, small_png  # noqa: E402
 
 GDS, MAP = "build/layout/zeboc_cdac.gds", "build/layout/zeboc_cdac.map"
 OUT = sys.argv[1] if len(sys.argv) > 1 else "doc/plots/layout_cdac.png"
@@ -29,25 +29,11 @@ grid = np.array([[GROUPS.index(t[1:]) for t in row] for row in rows])
 side = np.array([[t[0] == "N" for t in row] for row in rows])
 
 # KLayout render of the lower-left corner.
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.load_layout(GDS, True)
-view.max_hier()
-for (ln, dt), colour, pattern in [((68, 20), 0x3060ff, 0), ((69, 20), 0x909090, 5),
-                                  ((70, 20), 0x30a030, 9), ((89, 44), 0xe0a000, 0),
-                                  ((71, 20), 0xd02020, 3)]:
-    props = lay.LayerPropertiesNode()
-    props.source = f"{ln}/{dt}@1"
-    props.fill_color = props.frame_color = colour
-    props.dither_pattern = pattern
-    view.insert_layer(view.end_layers(), props)
-whole = view.active_cellview().layout().top_cell().dbbox()
-corner = db.DBox(whole.left + 9.0, whole.bottom, whole.left + 27.0, whole.bottom + 15.0)
-view.zoom_box(corner)
-pixels = view.get_pixels_with_options(720, 600, 0, 1, 0.0, db.DBox())
-pixels.write_png(OUT)
+CORNER_LAYERS = [((68, 20), 0x3060ff, 0), ((69, 20), 0x909090, 5), ((70, 20), 0x30a030, 9),
+                 ((89, 44), 0xe0a000, 0), ((71, 20), 0xd02020, 3)]
+whole = render(GDS, CORNER_LAYERS,
+               lambda w: db.DBox(w.left + 9.0, w.bottom, w.left + 27.0, w.bottom + 15.0),
+               720, 600, OUT)
 render = plt.imread(OUT)
 
 fig, (a, b) = plt.subplots(1, 2, figsize=(13, 5.6), gridspec_kw={"width_ratios": [1.1, 1]})
@@ -70,8 +56,5 @@ fig.suptitle(f"zeboc_cdac, {whole.width():.1f} x {whole.height():.1f} um (make l
              fontsize=10)
 fig.tight_layout()
 fig.savefig(OUT, dpi=80)
-# A 192-colour palette keeps the file small (matplotlib depends on Pillow).
-from PIL import Image  # noqa: E402
-
-Image.open(OUT).convert("RGB").quantize(192, method=Image.Quantize.FASTOCTREE).save(OUT, optimize=True)
+small_png(OUT, 192)
 print(f"wrote {OUT}")

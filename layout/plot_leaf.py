@@ -27,42 +27,62 @@ LAYERS = [
     ((71, 20), 0x808000, 3, "met4"),
 ]
 
-cell = sys.argv[1]
-title = sys.argv[2] if len(sys.argv) > 2 else cell
-gds = f"build/layout/{cell}.gds"
-out = f"doc/plots/layout_{cell}.png"
 
-# KLayout render
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.load_layout(gds, True)
-view.max_hier()
-for (layer, datatype), colour, pattern, _ in LAYERS:
-    props = lay.LayerPropertiesNode()
-    props.source = f"{layer}/{datatype}@1"
-    props.fill_color = props.frame_color = colour
-    props.dither_pattern = pattern
-    view.insert_layer(view.end_layers(), props)
-box = view.active_cellview().layout().top_cell().dbbox()
-view.zoom_box(box.enlarged(0.5, 0.5))
-width = 900
-height = max(200, int(width * box.height() / max(box.width(), 1e-3)))
-view.get_pixels_with_options(width, min(height, 1200), 0, 1, 0.0, db.DBox()).write_png(out)
 
-# Frame, title and legend
-render = plt.imread(out)
-fig, ax = plt.subplots(figsize=(9, 9 * render.shape[0] / render.shape[1] + 1.0))
-ax.imshow(render)
-ax.set_xticks([]), ax.set_yticks([])
-ax.set_title(f"{title}: {box.width():.2f} x {box.height():.2f} um (make layout)", fontsize=10)
-handles = [plt.Rectangle((0, 0), 1, 1, color=f"#{c:06x}") for _, c, _, _ in LAYERS]
-ax.legend(handles, [name for *_, name in LAYERS], ncol=6, fontsize=7, loc="upper center",
-          bbox_to_anchor=(0.5, -0.01), frameon=False)
-fig.tight_layout()
-fig.savefig(out, dpi=80)
+def render(gds, layers, box, width, height, out):
+    """KLayout picture of `box` (um) of the GDS's top cell, the given layers only, into out."""
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(gds, True)
+    view.max_hier()
+    for (layer, datatype), colour, pattern, *_ in layers:
+        props = lay.LayerPropertiesNode()
+        props.source = f"{layer}/{datatype}@1"
+        props.fill_color = props.frame_color = colour
+        props.dither_pattern = pattern
+        view.insert_layer(view.end_layers(), props)
+    whole = view.active_cellview().layout().top_cell().dbbox()
+    view.zoom_box(box(whole))
+    view.get_pixels_with_options(width, height, 0, 1, 0.0, db.DBox()).write_png(out)
+    return whole
 
-# Small palette keeps the committed file small
-Image.open(out).convert("RGB").quantize(128, method=Image.Quantize.FASTOCTREE).save(out, optimize=True)
-print(f"wrote {out}")
+
+def small_png(out, colours):
+    """Re-save a PNG with a small palette: the committed file stays small."""
+    Image.open(out).convert("RGB").quantize(colours, method=Image.Quantize.FASTOCTREE).save(
+        out, optimize=True)
+
+
+def main():
+    cell = sys.argv[1]
+    title = sys.argv[2] if len(sys.argv) > 2 else cell
+    gds = f"build/layout/{cell}.gds"
+    out = f"doc/plots/layout_{cell}.png"
+
+    # KLayout render, sized to the cell's aspect
+    layout = db.Layout()
+    layout.read(gds)
+    cell_box = layout.top_cell().dbbox()
+    width = 900
+    height = min(1200, max(200, int(width * cell_box.height() / max(cell_box.width(), 1e-3))))
+    box = render(gds, LAYERS, lambda whole: whole.enlarged(0.5, 0.5), width, height, out)
+
+    # Frame, title and legend
+    picture = plt.imread(out)
+    fig, ax = plt.subplots(figsize=(9, 9 * picture.shape[0] / picture.shape[1] + 1.0))
+    ax.imshow(picture)
+    ax.set_xticks([]), ax.set_yticks([])
+    ax.set_title(f"{title}: {box.width():.2f} x {box.height():.2f} um (make layout)", fontsize=10)
+    handles = [plt.Rectangle((0, 0), 1, 1, color=f"#{c:06x}") for _, c, _, _ in LAYERS]
+    ax.legend(handles, [name for *_, name in LAYERS], ncol=6, fontsize=7, loc="upper center",
+              bbox_to_anchor=(0.5, -0.01), frameon=False)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    small_png(out, 128)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    main()

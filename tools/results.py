@@ -48,11 +48,12 @@ def fmt(v):
     return "" if v is None else f"{v:.4g}"
 
 
-def logged(name, figure, corner):
-    """A figure as a corner run printed it in its log (for rows that signoff judges on their
-    draws only, whose corner runs print the figure too); None when the run printed none."""
+def logged(spec, figure, corner):
+    """A figure as a corner run printed it in its log, under the run's spec folder (for rows
+    that signoff judges on their draws only, whose corner runs print the figure too); None when
+    the run printed none."""
     bench, fig = figure.split(".", 1)
-    folder = os.path.join("build", "signoff", name, "spec", bench, corner)
+    folder = os.path.join(spec, bench, corner)
     for log in ("command.log", "post.log", "run.log"):
         path = os.path.join(folder, log)
         if os.path.exists(path):
@@ -85,7 +86,7 @@ def table(config):
         if row.get("samples") and not row.get("statistic") and not by_corner:
             # judged on the draws only: the corner runs' own figures, marked *
             for c in CORNERS:
-                v = logged(name, row["figure"], c)
+                v = logged(os.path.join("build", "signoff", name, "spec"), row["figure"], c)
                 if v is not None:
                     by_corner[c] = v
                     from_log.add(c)

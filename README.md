@@ -22,17 +22,19 @@ ends SIGNOFF OPEN.
 ## Block diagram
 
 ```
-            50 ohm                       zeboc_core (cells/zeboc_core.spice)
+            50 ohm                       zeboc_core (cells/zeboc_core.spice, not drawn)
  VINP ──/\/\──┬── zeboc_tg ──┬─ TOPP ──────────┬────────────────────┐
-              │ (bootstrapped│                 │                    │
- VINN ──/\/\──┼──  NMOS gate,┼─ TOPN ──────┐   │            zeboc_cmp (StrongARM
-              │  switched    │             │   │             + SR latch) ──► CMPP/CMPN
-              │  wells)      │             │   │
+              │   (drawn;    │                 │                    │
+ VINN ──/\/\──┼ bootstrapped ┼─ TOPN ──────┐   │            zeboc_cmp (drawn; StrongARM
+              │  NMOS gate,  │             │   │             + SR latch) ──► CMPP/CMPN
+              │  switched    │   feedthrough cancellation: 3 x cap_vpp from each input
+              │  wells)      │   to the other side's top plate
               │      zeboc_cdac (drawn): 2 x (1032 + 64 + 64) units of 1 um cap_mim_m3_1
               │      groups 480 256 136 72 40 22 12 6 4 2 1 1, offset halves A, B
               │      (one unit of P's half A on VSS: a 127.5-unit ODC injection)
               │              │ BP[11:0] BPA BPB   │ BN[11:0] BNA BNB
-              │      28 x zeboc_drv (VDD pre-driver, VREFP/VREFN output, lvt pull-up)
+              │      28 x zeboc_drv (drawn unit placed m = 1 to 30 times: VDD pre-driver,
+              │      VREFP/VREFN output, lvt pull-up on its own VREFP n-well)
               │              ▲ X[11:0] (P side through inverters), XA, XB
    TRK ───────┘              │
           zeboc_sar (rtl/; gates on sky130_fd_sc_hd by the flow in flow/): sequencer
