@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 620 -130 0 1 {name=l8 lab=VREFP}
 C {devices/lab_pin.sym} 620 -70 0 1 {name=l9 lab=OUT}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l10 lab=G}
 C {devices/lab_pin.sym} 620 -100 0 1 {name=l11 lab=VREFP}
-T {output pull-up to VREFP: lvt, n-well on VREFP (F8); Vsg = 1.0 V only. L 0.35 is the lvt minimum. One unit drives 16 Cu (42 fF) with tau ~ 0.2 ns at tt} 660 -120 0 0 0.15 0.15 {}
+T {output pull-up to VREFP: lvt, n-well on VREFP (F8); Vsg = 1.0 V only. L 0.35 is the lvt minimum. One unit drives 16 Cu (42 fF): its edge settles to Vref/1920 in 4.3 ns at tt, 7.5 ns at ss_cold (drv_edge)} 660 -120 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 70 0 1 {name=l12 lab=OUT}
 C {devices/lab_pin.sym} 620 130 0 1 {name=l13 lab=VREFN}

@@ -27,7 +27,11 @@ because a copy's drain then sits a whole differential input away from its well a
 forward-biases ("Design failures", notes 3, 5 and 6). zeboc_core has no copies. The track bench keeps the
 490 kHz input moving through the hold and prints hold_drift_lsb, the largest change of the held
 difference from just after TRK falls to the last decision; the project's row hold_drift holds it
-to 0.25 LSB at every corner.
+to 0.25 LSB at every corner. Once the switch was drawn, its extraction coupled IN to OUT by 2.17
+fF of finger wiring and the drift rose to 0.36 LSB at ss_cold. Switch copies cancelled it again
+(0.0012 LSB) but would add 56 devices to every core deck, so zeboc_core carries three of the
+kit's smallest metal finger capacitors from each input to the other side's top plate instead
+("Design failures", note 26).
 
 Case 2: the trim script's refusal rules reject healthy parts
 ------------------------------------------------------------

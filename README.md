@@ -5,19 +5,23 @@ I/Q baseband of a duty-cycled low-power radio receiver. Each conversion makes tw
 on unit weights 480, 256, 136, 72, 40, 22, 12, 6, 4, 2, 1, 1 and corrects them with twelve
 static trim words, set once at production test by offset double conversion (ODC) with the trim
 script in trim/. The analog core is transistor-level SPICE on the kit's devices, with its leaf
-cells in xschem; the capacitor array is drawn (Magic Tcl) and simulated from its extraction; the
-conversion logic is synthesisable SystemVerilog.
+cells in xschem; all four leaves (the sampling switch, the capacitor array, the bottom-plate
+driver and the comparator) are drawn in Magic Tcl, each signed off alone, and every bench
+simulates their extractions; the conversion logic is synthesisable SystemVerilog.
 
-**Status: the whole converter, trimmed at every corner and mismatch draw; sign-off OPEN on two
-rows.** The logic has the ODC trim mode and goes through the OpenROAD flow scripts to a gate
-netlist on sky130_fd_sc_hd, which the power and power-down benches simulate on the kit's cell
-SPICE with the transistor core; the real-number model (model/) runs the product logic on
-parameters measured on the transistor core at each corner and mismatch draw; the trim script
-turns the model's ODC record into the trim words that the transistor ramp then uses. The
-datasheet is doc/datasheet.md. Open (signoff/pending, each with its reason and its three
-recorded attempts): the device-stress row of the sampling switch (2.059 V against 2.0 V at
-ff_hot) and the logic's cell count (408 kit cells against design review F11's 350). Sign-off
-ends SIGNOFF OPEN.
+**Status: the whole converter on its four drawn and extracted leaves, trimmed at every corner
+and mismatch draw; sign-off OPEN on two rows; CI over its time budget.** Each leaf ends SIGNOFF
+PASS alone, and every specification row is met with all four extracted. The logic has the ODC
+trim mode and goes through the OpenROAD flow scripts (5 % derate) to a gate netlist on
+sky130_fd_sc_hd, which the power and power-down benches simulate on the kit's cell SPICE with
+the transistor core; the real-number model (model/) runs the product logic on parameters
+measured on the transistor core at each corner and mismatch draw; the trim script turns the
+model's ODC record into the trim words that the transistor ramp then uses. The datasheet is
+doc/datasheet.md. Open (signoff/pending, each with its reason): the device-stress row of the
+sampling switch (2.046 V against 2.0 V at ff_hot) and the logic's cell count (416 kit cells
+against design review F11's 350), each after three recorded attempts; the CI run's time (1.58
+times the CPU time of the code before the leaves were drawn, 49.6 minutes wall, against 1.10
+times and 45 minutes); and the trim search on chip, not built yet. Sign-off ends SIGNOFF OPEN.
 
 ## Block diagram
 
@@ -66,68 +70,98 @@ script refused about one part in ten (Design failures, note 19).
 
 ## Results
 
-Every figure below comes from one run (RUN): `bash .ci/run` on a clean clone of commit cac1287
-with the specification's shared folder beside it, empty HOME. It exited 0: SIGNOFF PASS for the
-array (DRC, LVS, extraction, its wiring row), SIGNOFF OPEN for the whole converter, 60 items
-passed, 0 failed, 2 open on signoff/pending. Time: 37.8 minutes wall for all of `.ci/run`; the
-whole converter's sign-off run took 32.8 minutes wall and 206.5 CPU-minutes on 8 cores (tools/
-timed.py), the logic's flow 4.4 minutes wall and 9.5 CPU-minutes (build/flow/time.log), the
-array's checks about 25 s; beside it the machine ran only two runs of the model's own self-test
-(about a minute each). The commits after cac1287 change only README, the datasheet, the plots
-and their printers (tools/results.py, layout/plot_cdac.py), model/README.md, the review table and
-the pending list's wording, nothing that a bench, the flow or signoff's checks read. The same
-check on a clean clone of commit 067c49d (empty HOME, an otherwise idle machine) exited 0 with
-the same verdicts and counts and the same value in every row (values.csv equal line for line):
-33.3 minutes wall and 180.9 CPU-minutes for all of `.ci/run` (/usr/bin/time), of which the whole
-converter's sign-off run 28.8 minutes wall and 172.1 CPU-minutes on 8 cores.
+Every figure below comes from one run (RUN): `bash .ci/run` on a clean clone of commit acc03c4
+with the specification's shared folder beside it and an empty HOME, timed by `/usr/bin/time -v`.
+It exited 0: SIGNOFF PASS for each drawn leaf alone (tg, cdac, drv, cmp: DRC, LVS, extraction
+and its row), SIGNOFF OPEN for the whole converter, 79 items passed, 0 failed, 2 open on
+signoff/pending, the five planted faults each caught. The commits after acc03c4 change only
+documents, the pending list's wording and a schematic comment, nothing that a bench, the flow
+or signoff's checks read.
 
-The transistor rows run on the schematics of zeboc_tg, zeboc_drv and zeboc_cmp, the extraction
-(capacitance only) of the drawn array, and, for power and power-down, the logic's gate netlist
-from the flow on the kit's cell SPICE; elsewhere the logic runs in ngspice's d_cosim. The model
-rows run on the real-number model with parameters that each run measured on that core at its
-corner and draw, and trim words from the trim script run on the model's ODC record. "Draws" are
-mismatch draws at tt with signoff's fixed seeds; signoff judges a row with draws on its draws,
-and a figure marked * is the corner run's own. The datasheet (doc/datasheet.md) has the figures
-before trim, the model's parameters, power and the figure of merit. Printed by
-`python3 tools/results.py` from RUN's folders (here shortened):
+Every transistor row runs on the extractions (capacitance only) of all four drawn leaves, with
+the wires between them estimated in cells/zeboc_core.spice and, for power and power-down, the
+logic's gate netlist from the flow on the kit's cell SPICE; elsewhere the logic runs in
+ngspice's d_cosim. The model rows run on the real-number model with parameters that each run
+measured on that core at its corner and draw, and trim words from the trim script run on the
+model's ODC record. "Draws" are mismatch draws at tt with signoff's fixed seeds; signoff judges
+a row with draws on its draws, and a figure marked * is the corner run's own. The datasheet
+(doc/datasheet.md) has the figures before trim, the model's parameters, power and the figure of
+merit. Printed by `python3 tools/results.py` from RUN's folders (here shortened):
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | draws (worst of N) | status |
 |---|---|---|---|---|---|---|---|
-| sndr (model, after trim) | >= 55 dB | 60.25* | 60.29* | 59.95* | 60.14* | 59.79 of 30 | met |
-| inl (transistors, after trim) | <= 3 LSB | 1* | 0.429* | 0.429* | 0.857* | 0.857 of 10 | met |
+| sndr (model, after trim) | >= 55 dB | 60.29* | 60.16* | 60.12* | 60.30* | 59.98 of 30 | met |
+| inl (transistors, after trim) | <= 3 LSB | 0.714* | 0.571* | 0.571* | 0.714* | 0.714 of 10 | met |
 | model_agreement | <= 2 LSB | 1* | 1* | 1* | 1* | 1 of 10 | met |
-| cmp_resolve | <= 12 ns | | 4.195 | | | | met |
-| cmp_noise | <= 0.5 mV rms | | 0.109 | | | | met |
-| dac_settle (extracted) | <= 20 ns | | 12.96 | 11.36 | | | met |
+| cmp_resolve | <= 12 ns | | 4.503 | | | | met |
+| cmp_noise | <= 0.5 mV rms | | 0.106 | | | | met |
+| dac_settle | <= 20 ns | | 12.75 | 11.15 | | | met |
 | wake_time | <= 2 us | | 1.174 | | | | met |
-| wake_error | <= 3 LSB | | 0.5 | | | | met |
-| supply_current (logic included) | <= 200 uA | 27.42 | | | | | met |
-| pd_current (logic included) | <= 5 uA | | | | 1.306 | | met |
-| dnl (stretch) | <= 0.5 LSB | 0.156 | 0.125 | 0.125 | 0.141 | 0.328 of 30 | reported |
-| sfdr (stretch) | >= 70 dB | 81.1 | 78.0 | 81.1 | 81.5 | 72.7 of 30 | reported |
-| tg_stress (project, R4) | <= 2.0 V | | | | 2.059 | | open: missed |
-| logic_cells (project, F11) | <= 350 | 408 | | | | | open: missed |
+| wake_error | <= 3 LSB | | 0 | | | | met |
+| supply_current (logic included) | <= 200 uA | 30.47 | | | | | met |
+| pd_current (logic included) | <= 5 uA | | | | 1.308 | | met |
+| dnl (stretch) | <= 0.5 LSB | 0.141 | 0.156 | 0.141 | 0.172 | | reported |
+| sfdr (stretch) | >= 70 dB | 80.3 | 78.7 | 81.4 | 78.5 | | reported |
+| tg_stress (project, R4) | <= 2.0 V | | | | 2.046 | | open: missed |
+| logic_cells (project, F11) | <= 350 | 416 | | | | | open: missed |
 
-The project's other rows, all met in RUN: convert 1 LSB (untrimmed words, tt), range_ok at every
-corner, cmp_noise_budget 0.183 mV rms (ff_hot), cmp_offset 7.94 mV (3 sigma of 30 draws),
-step_err 0.088 LSB, sampler_sfdr 85.55 dB (ff_hot), hold_drift 0.0006 LSB, weights within 0.94 %
-of nominal (draws) and 0.24 % (corners), werr_0 to werr_11, codes_hit (every code at every
-corner), sndr_untrimmed 59.79 dB (stretch), sar_logic 0 failures, wake_sequence, trim_tests 0
-failures, odc_delta_err 1 LSB (tt, ss_cold), wake_long 0.5 LSB (ss_cold), logic_setup 4.75 ns,
-logic_hold 0.061 ns, logic_violations 0, logic_converts 0 (both conversions of the gate netlist
-correct), logic_valid_count 2; the array's wiring_err 0.029 unit. The planted faults (5) are each
-caught.
+The project's other rows, all met in RUN: convert 0.714 LSB (untrimmed words, tt), range_ok at
+every corner, numerics 0.034 LSB (tt, design review R11), cmp_noise_budget 0.178 mV rms
+(ff_hot), cmp_offset 8.24 mV (3 sigma of 30 draws), step_err 0.077 LSB, sampler_sfdr 88.02 dB
+(tt, the lowest), hold_drift 0.112 LSB (ss_cold), weights within 0.85 % of nominal (draws) and
+0.37 % (corners), werr_0 to werr_11, codes_hit (every code at every corner), sndr_untrimmed
+59.98 dB (stretch), sar_logic 0 failures, wake_sequence, trim_tests 0 failures, odc_delta_err 1
+LSB (tt, ss_cold), wake_long 0.17 LSB (ff_hot), logic_setup 4.04 ns and logic_hold 0.146 ns with
+the 5 % derate, logic_violations 0, logic_converts 0 (both conversions of the gate netlist
+correct), logic_valid_count 2. The leaves' own rows: wiring_err 0.029 unit (zeboc_cdac),
+cmp_offset_sys 0.012 mV (zeboc_cmp, tt), drv_edge 7.48 ns (zeboc_drv, ss_cold), sampler_sfdr
+88.27 dB (zeboc_tg, ss_cold).
 
 The two open rows, with their three recorded attempts (Design failures, notes 10 and 20): the
-switch's largest device voltage exceeds VDD + 20 mV by about 60 mV for a fraction of a
-nanosecond at the fastest corner (2.059 V against the project's 2.0 V); the logic's final layout
-has 408 kit cells against the 350 of design review F11, whose purpose, the power-down current,
-is met (1.31 uA of 5 at ff_hot).
+switch's largest device voltage exceeds VDD + 20 mV by about 46 mV for a fraction of a
+nanosecond at the fastest corner (2.046 V against the project's 2.0 V on the extracted switch,
+2.059 V on its schematic); the logic's final layout has 416 kit cells against the 350 of design
+review F11, whose purpose, the power-down current, is met (1.31 uA of 5 at ff_hot).
 
-The array: 2320 units of 1 um cap_mim_m3_1 in 58 columns by 40 rows (P rows 0-9 and 30-39, N rows
-10-29), each group's units in pairs mirrored through the centre, one P-side unit of half A on
-VSS, a ring of dummy units, a met2 VSS sheet between the bottom-plate tracks and the top plates;
-175.6 x 148.7 um. `make layout` takes 3 s and signoff's extraction 4 s.
+### Schematic and extracted leaves
+
+The table sets the corner figures of every row with schematic leaves (SCH: `signoff sim` of the
+same benches at their rows' corners, no draws, on the tree of commit acc03c4 with the three new
+leaves' layout keys taken out of signoff/zeboc.toml, the array still extracted) beside RUN's,
+printed by `python3 tools/side_by_side.py signoff/zeboc.toml SCH/values.csv RUN/values.csv`.
+SCHTABLE
+
+### Run time
+
+The code this work started from (commit e0a9b81), timed the same way in the same session
+(BASE: clean clone, shared folder beside it, empty HOME): 42.9 minutes wall and 193.8
+CPU-minutes (11490 s user, 140 s system) for all of `.ci/run`; it ended SIGNOFF FAIL on the lock
+check alone, since the specification's lock had gained five rows (design review R7), and every
+bench ran. RUN took 49.6 minutes wall and 305.6 CPU-minutes (18156 s user, 183 s system), of
+which the whole converter's sign-off 43.0 minutes wall and 291.3 CPU-minutes (tools/timed.py) and
+the flow 6.2 minutes wall and 9.3 CPU-minutes, 1.58 times BASE's CPU time. **That misses the
+budget of design review E3**: at most 1.10 times BASE's CPU time and 45 minutes wall on 8 cores.
+BASE ran beside the layout work and simulations of three other jobs (load 8 to 12), RUN on an
+otherwise idle machine (load 8). Drawn leaves and accuracy cost the time: the extracted
+comparator has 39 devices against its schematic's 27 and 93 coupling capacitors, so cmp_noise
+runs take about twice as long and the whole-converter runs 25 to 45 % longer; device bypass is
+gone from the decks with a moving input (design review R11), and the bench numerics is new (21
+CPU-minutes). What was cut, each with its before and after in its file: the track bench's sine
+at 32 samples (half of its transient), the power bench at trtol 2, the flow on two threads, the
+numerics bench with its comparator in reset. On a 2-core machine RUN's CPU time would need about
+150 minutes, past CI's 120 (an estimate from the CPU time, not run). The open item stands on
+signoff/pending (ci_time) and in Design failures, note 29.
+
+All four leaves are drawn: each is one flat Magic Tcl script on the kit's device generators
+with its wires drawn by the script, and each has its own configuration of kind analog (DRC in
+KLayout and Magic, LVS against the xschem netlist, extraction of capacitance only, one row on
+the leaf). The datasheet's Layout section lists them with their sizes and rows. The wires
+between the leaves are estimates in cells/zeboc_core.spice, each with its reason, since the core
+that places the leaves is not drawn. Two additions came with the drawings: the drawn switch
+couples its input to its output by 2.17 fF of finger wiring, which three of the kit's smallest
+metal finger capacitors from each input to the other side's top plate cancel (Design failures,
+note 26); and the core calls each kit MOS subcircuit of the drivers once with an explicit m,
+without which ngspice simulated the multiplied extracted driver as one copy (note 23).
 
 Plots (doc/plots/, made by `make plots` from RUN's folders, and the layout by
 layout/plot_cdac.py; see doc/plots/README.md): the model's spectrum and its DNL and INL after
@@ -139,7 +173,7 @@ at tt and ss_cold, and the array's layout.
 
 Needs, on the machine: `signoff` (the project's sign-off command, on PATH), ngspice 45 with
 XSPICE d_cosim and Icarus Verilog (iverilog, vvp, and ngspice's ivlng), Verilator (the model's
-build) with a C++ compiler, xschem, Magic, Netgen and KLayout (for the array's layout and its
+build) with a C++ compiler, xschem, Magic, Netgen and KLayout (for the leaves' layouts and their
 checks), Yosys, OpenROAD and the OpenROAD flow scripts under `FLOW_HOME` (the logic's gate
 netlist), tclsh, Python 3 with NumPy, GNU make, /usr/bin/time, and the SKY130 kit (sky130A) under
 `PDK_ROOT`. `.ci/run` installs make, Python, NumPy, Tcl, g++ and time from Debian where they are
@@ -148,24 +182,25 @@ missing and stops if another tool is absent.
 After a fresh clone, two commands do everything:
 
 ```
-make ramp    # the main job: draws the array, builds the model, then at typical measures the
+make ramp    # the main job: draws the leaves, builds the model, then at typical measures the
              # model's parameters on the transistor core, trims on the model with the trim
-             # script, and converts the 8-level ramp and +-0.8 V on transistors (array
+             # script, and converts the 8-level ramp and +-0.8 V on transistors (leaves
              # extracted) with those words (about 6 minutes on this machine); prints each
              # level's code, the model's, and the figures
-make test    # what CI runs: netlists, layout, model and the logic's gate netlist (make flow,
-             # ORFS) rebuilt, `signoff run signoff/cdac.toml` (the array: DRC, LVS,
-             # extraction, its wiring row), `signoff run signoff/zeboc.toml` (every bench at its
-             # corners, mismatch draws, planted faults), the run's wall and CPU time and each
-             # bench's wall time, the open list (33 to 38 minutes on 8 cores)
+make test    # what CI runs: netlists, the four layouts and the model rebuilt, the logic's
+             # gate netlist (make flow, ORFS) while each drawn leaf is signed off alone
+             # (signoff/tg.toml, cdac.toml, drv.toml, cmp.toml: DRC, LVS, extraction, its
+             # row), then `signoff run signoff/zeboc.toml` (every bench at its corners on the
+             # extracted leaves, mismatch draws, planted faults), the run's wall and CPU time
+             # and each bench's wall time, the open list
 ```
 
-`make test` ends with signoff's verdicts. **Only SIGNOFF PASS is signed off.** Today the array
-alone ends SIGNOFF PASS and the whole converter SIGNOFF OPEN: everything that fails is on
-signoff/pending, with its reason.
+`make test` ends with signoff's verdicts, one a configuration. **Only SIGNOFF PASS is signed
+off.** Today each drawn leaf alone ends SIGNOFF PASS and the whole converter SIGNOFF OPEN:
+everything that fails is on signoff/pending, with its reason.
 
 Other targets: `make netlists` (regenerate the committed netlists after editing a schematic),
-`make layout` (the array's GDS in build/layout, 3 s), `make model` (the model's Verilator build in
+`make layout` (the four leaves' GDS in build/layout, a few seconds), `make model` (the model's Verilator build in
 build/model, about 20 s, which the benches share), `make sar_tb` (logic bench), `make synth`
 (Yosys cell count and a leakage estimate), `make flow` (ORFS on the logic: build/flow/report.txt
 and the gate netlist on the kit's cell SPICE, build/flow/zeboc_sar.spice; about 4.5 minutes),
@@ -180,14 +215,14 @@ WORDS` (trim/README.md).
 | folder | what |
 |---|---|
 | cells/ | xschem leaves (zeboc_tg, zeboc_cdac, zeboc_drv, zeboc_cmp) with their generated netlists, the hand-written core zeboc_core.spice, cells/netlist.sh |
-| layout/ | zeboc_cdac.tcl (Magic Tcl: the array, drawn by `make layout`), plot_cdac.py |
+| layout/ | one Magic Tcl script a drawn leaf (zeboc_tg.tcl, zeboc_cdac.tcl, zeboc_drv.tcl, zeboc_cmp.tcl; `make layout` draws them into build/layout), plot_cdac.py and plot_leaf.py (the layout plots) |
 | rtl/ | zeboc_sar.sv (normal and trim mode), zeboc_ckgate.sv |
 | flow/ | the logic's flow: ORFS configuration (config.mk, corners.mk), constraints (constraint.sdc), clock-gate binding and clock-tree settings, the report script, v2spice.py (gate netlist to the kit's cell SPICE), flow.mk (`make flow`) |
 | model/ | the real-number model: zeboc_core_rnm.sv (the core as its equations), zeboc_model_tb.sv (its top with the product logic), README.md |
 | tb/ | the logic bench and the synthesis check |
 | benches/ | ngspice decks and command benches, with the d_cosim top (zeboc_cosim.sv, zeboc_adc.spice), the model's parameter decks (core_params.py, which runs the weights' measuring code weights_meas.py) and the model's runner and analysis (zeboc_model.py) |
 | trim/ | odc_trim.tcl (production trim by ODC least squares), its description and record format (README.md), tests/ (record generator and 19 cases) |
-| signoff/ | zeboc.toml (whole converter), cdac.toml (the array alone), the locked zeboc.limits.toml, pending |
+| signoff/ | zeboc.toml (whole converter), one configuration a drawn leaf (tg.toml, cdac.toml, drv.toml, cmp.toml: DRC, LVS, extraction and the leaf's own row), the locked zeboc.limits.toml, pending |
 | tests/faults/ | planted bugs for signoff's faults check |
 | doc/ | datasheet.md, review.md (design-review findings and their tests), design_review.rst (second review's cases), failures.md, plots/ |
-| tools/ | timed.py (run wall and CPU time, bench wall times), results.py (results table), plots.py |
+| tools/ | timed.py (run wall and CPU time, bench wall times), results.py (results table), side_by_side.py (two runs' corner figures a row, with the change of margin), plots.py |

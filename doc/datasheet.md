@@ -65,91 +65,120 @@ message.
 ## Results
 
 Every figure in this section comes from one run (RUN below): `bash .ci/run` on a clean clone of
-commit cac1287, empty HOME, which exited 0 (the array SIGNOFF PASS; the whole converter SIGNOFF
-OPEN, 60 items passed, 0 failed, 2 open on the pending list); the same check on a clean clone
-of commit 067c49d gave the same value in every row. The transistor rows run on the
-schematics of zeboc_tg, zeboc_drv and zeboc_cmp and on the extraction (capacitance only) of the
-drawn array zeboc_cdac; the power and power-down rows add the logic's gate netlist from the
-flow (ORFS, sky130_fd_sc_hd) on the kit's cell SPICE, elsewhere the logic runs in d_cosim. The
-model rows run on the real-number model with parameters that each run measured on that same
-core at its corner and mismatch draw, and trim words from the trim script run on the model's
-ODC record. Draws are mismatch draws at tt with signoff's fixed seeds; signoff judges the rows
-with draws (sndr, inl, model_agreement) on them, and the corner figures of those rows marked *
-are the corner runs' own. Margin is the worst judged value's distance from the limit. The
-README's table lists the project's own rows too.
+commit acc03c4, empty HOME, which exited 0 (each drawn leaf alone SIGNOFF PASS, the whole
+converter SIGNOFF OPEN, 79 items passed, 0 failed, 2 open on the pending list). The transistor
+rows run on the extractions (capacitance only) of all four drawn leaves, zeboc_tg, zeboc_cdac,
+zeboc_drv and zeboc_cmp, with the wires between them estimated in the core's netlist; the power
+and power-down rows add the logic's gate netlist from the flow (ORFS, sky130_fd_sc_hd) on the
+kit's cell SPICE, elsewhere the logic runs in d_cosim. The model rows run on the real-number
+model with parameters that each run measured on that same core at its corner and mismatch draw,
+and trim words from the trim script run on the model's ODC record. Draws are mismatch draws at
+tt with signoff's fixed seeds; signoff judges the rows with draws (sndr, inl, model_agreement)
+on them, and the corner figures of those rows marked * are the corner runs' own. Margin is the
+worst judged value's distance from the limit. The README's table lists the project's own rows
+too, and sets each row's figures with schematic leaves beside these.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | draws at tt | status |
 |---|---|---|---|---|---|---|---|
-| SNDR after trim, model, 489.99 kHz, -1 dBFS | >= 55 dB | 60.25* | 60.29* | 59.95* | 60.14* | 59.79 to 60.30 (30) | met, margin 4.79 |
-| INL after trim, transistors, 8-level ramp | <= 3 LSB | 1* | 0.429* | 0.429* | 0.857* | 0 to 0.857 (10) | met, margin 2.14 |
+| SNDR after trim, model, 489.99 kHz, -1 dBFS | >= 55 dB | 60.29* | 60.16* | 60.12* | 60.30* | 59.99 to 60.36 (30) | met, margin 4.99 |
+| INL after trim, transistors, 8-level ramp | <= 3 LSB | 0.714* | 0.571* | 0.571* | 0.714* | 0.571 to 0.714 (10) | met, margin 2.29 |
 | model against transistors | <= 2 LSB | 1* | 1* | 1* | 1* | 0 to 1 (10) | met, margin 1 |
-| comparator resolve, 0.78 mV | <= 12 ns |  | 4.195 |  |  |  | met, margin 7.8 |
-| comparator noise | <= 0.5 mV rms |  | 0.109 |  |  |  | met, margin 0.39 |
-| DAC settling (extracted) | <= 20 ns |  | 12.96 | 11.36 |  |  | met, margin 7.0 |
+| comparator resolve, 0.78 mV | <= 12 ns |  | 4.503 |  |  |  | met, margin 7.5 |
+| comparator noise | <= 0.5 mV rms |  | 0.106 |  |  |  | met, margin 0.39 |
+| DAC settling | <= 20 ns |  | 12.75 | 11.15 |  |  | met, margin 7.3 |
 | wake time | <= 2 us |  | 1.174 |  |  |  | met, margin 0.83 |
-| wake error | <= 3 LSB |  | 0.5 |  |  |  | met, margin 2.5 |
-| supply current (VDD), logic included | <= 200 uA | 27.42 |  |  |  |  | met, margin 172.6 |
-| power-down current (VDD + VREFP), logic included, clock running | <= 5 uA |  |  |  | 1.306 |  | met, margin 3.69 |
-| DNL after trim, model (stretch) | <= 0.5 LSB | 0.156 | 0.125 | 0.125 | 0.141 | 0.125 to 0.328 (30) | met (reported) |
-| SFDR after trim, model (stretch) | >= 70 dB | 81.1 | 78.0 | 81.1 | 81.5 | 72.7 to 82.8 (30) | met (reported) |
+| wake error | <= 3 LSB |  | 0 |  |  |  | met, margin 3 |
+| supply current (VDD), logic included | <= 200 uA | 30.47 |  |  |  |  | met, margin 169.5 |
+| power-down current (VDD + VREFP), logic included, clock running | <= 5 uA |  |  |  | 1.308 |  | met, margin 3.69 |
+| DNL after trim, model (stretch) | <= 0.5 LSB | 0.141 | 0.156 | 0.141 | 0.172 | 0.125 to 0.297 (30) | met (reported) |
+| SFDR after trim, model (stretch) | >= 70 dB | 80.3 | 78.7 | 81.4 | 78.5 | 75.4 to 82.5 (30) | met (reported) |
 
-The trim script gave words at every corner and every draw: its fitted injection, 127.48 to 127.61
-units, and its residual, 0.46 to 0.47 LSB rms at the corners (limit 0.8). With the array's
-earlier 64-unit halves (128.04 units) it refused about one part in ten (Design failures, note 19).
+The trim script gave words at every corner and every draw: its fitted injection was 127.45 to
+127.61 units (127.5 drawn).
 
-Project rows of RUN beside them: ENOB after trim 9.67 (ss_hot) to 9.72 (ss_cold), 9.64 to 9.72
+Project rows of RUN beside them: ENOB after trim 9.69 (ss_hot) to 9.73 (ff_hot), 9.67 to 9.73
 over the draws; every code 1 to 1022 hit by the model's code-density ramp at every corner (row
 codes_hit); the trim mode on transistors agrees with the model's D+ - D- within 1 code at tt and
-ss_cold (row odc_delta_err, 2 LSB); +-0.8 V converts unsaturated at every corner (codes 23 and
-999 at tt, row range_ok); sampler SFDR 85.55 to 89.01 dB over the corners (row sampler_sfdr,
-72 dB); the first code after a 100 us power-down within 0.5 code of the steady code (row
-wake_long, ss_cold and ff_hot); largest voltage across two terminals of a switch device 2.059 V
-at ff_hot (row tg_stress, 2.0 V: open, Design failures, note 10); the logic's final layout: 408
-kit cells (row logic_cells, 350 from design review F11: open, note 20), setup slack 4.75 ns and
-hold slack 0.061 ns over the slow and fast corners with extracted parasitics, no violations, and
-both conversions of the power bench on the gate netlist correct (DOUT 574 for D = 578 units).
+ss_cold (row odc_delta_err, 2 LSB); +-0.8 V converts unsaturated at every corner (codes 20 and
+1003 at tt, row range_ok); sampler SFDR 88.02 to 89.97 dB over the corners (row sampler_sfdr,
+72 dB); the held difference drifts by at most 0.112 LSB through the hold with the input moving
+(row hold_drift, 0.25 LSB); the whole-converter decks' numerical settings within 0.034 LSB of
+reltol 1e-5 without device bypass on a moving input (row numerics, 0.1 LSB); the first code after
+a 100 us power-down within 0.17 code of the steady code (row wake_long, ss_cold and ff_hot);
+largest voltage across two terminals of a switch device 2.046 V at ff_hot (row tg_stress, 2.0 V:
+open, Design failures, note 10); the logic's final layout: 416 kit cells (row logic_cells, 350
+from design review F11: open, note 20), setup slack 4.04 ns and hold slack 0.146 ns over the
+slow and fast corners with extracted parasitics and a 5 % derate, no violations, and both
+conversions of the power bench on the gate netlist correct (DOUT 575 for D = 579 units).
 
 ### Before trim (specification, Part 2)
 
 From RUN, model bench (its parameter decks on zeboc_core):
-- Comparator offset in the converter: 3 sigma about the mean over the 30 draws 7.94 mV (row
-  cmp_offset, 12 mV); at the corners -0.021 (tt), -0.031 (ss_cold), -0.030 (ss_hot), -0.007
-  (ff_hot) mV without mismatch.
-- Each weight's error against its nominal, worst of the 30 draws, units: 480: -0.176, 256:
-  +0.133, 136: +0.066, 72: +0.055, 40: +0.039, 22: -0.054, 12: -0.025, 6: +0.033, 4: +0.021, 2:
-  +0.011, 1: +0.008, 1: +0.009 (rows werr_0 to werr_11); the largest relative error 0.94 % over the
-  draws, 0.24 % at the corners.
-- Offset halves: A 63.5 and B 64.0 units in the trim's units (P's half A has 63 units).
-- SNDR before trim (nominal words): 60.25 (tt), 60.29 (ss_cold), 59.95 (ss_hot), 60.14 (ff_hot)
-  dB; 59.79 to 60.30 dB over the 30 draws (row sndr_untrimmed). The measured weights lie within
-  0.2 unit of their nominals, so the trim words come out at or one word step from the nominal
+- Comparator offset in the converter: 3 sigma about the mean over the 30 draws 8.24 mV (row
+  cmp_offset, 12 mV); at the corners -0.016 (tt), -0.027 (ss_cold), -0.035 (ss_hot), -0.000
+  (ff_hot) mV without mismatch. The extracted comparator alone has a systematic offset of
+  0.012 mV at tt (its own row, 0.3 mV).
+- Each weight's error against its nominal, worst of the 30 draws, units: 480: -0.140, 256:
+  +0.090, 136: +0.090, 72: +0.050, 40: +0.064, 22: -0.044, 12: -0.024, 6: +0.021, 4: +0.016, 2:
+  +0.010, 1: +0.006, 1: +0.008 (rows werr_0 to werr_11); the largest relative error 0.85 % over the
+  draws, 0.37 % at the corners.
+- Offset halves: A 63.52 and B 64.02 units at tt in the trim's units (P's half A has 63 units).
+- SNDR before trim (nominal words): 60.29 (tt), 60.16 (ss_cold), 60.12 (ss_hot), 60.30 (ff_hot)
+  dB; 59.99 to 60.36 dB over the 30 draws (row sndr_untrimmed). The measured weights lie within
+  0.15 unit of their nominals, so the trim words come out at or one word step from the nominal
   words, and in every run the SNDR after trim equals the SNDR before trim to three decimals.
 
 ### Parameters the model used (F1, F10, R3)
 
+The model took these parameters from RUN's parameter decks on the extracted core at each corner.
+
 | corner | Ct/Cu | hold gain | hold offset (mV) | cmp offset (mV) | cmp noise (mV rms) | sampling noise (mV rms) | sampler HD2 / HD3 (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | 1220.14 | 0.99939 | 0.020 | -0.021 | 0.144 | 0.045 | -117.0 / -87.2 |
-| ss_cold | 1207.15 | 0.99894 | 0.013 | -0.031 | 0.108 | 0.035 | -122.0 / -86.4 |
-| ss_hot | 1207.28 | 0.99944 | 0.014 | -0.030 | 0.165 | 0.044 | -120.3 / -89.9 |
-| ff_hot | 1237.69 | 0.99995 | 0.033 | -0.007 | 0.178 | 0.056 | -117.3 / -86.7 |
+| tt | 1228.54 | 0.99881 | 0.026 | -0.016 | 0.141 | 0.045 | -115.1 / -89.1 |
+| ss_cold | 1213.83 | 0.99867 | 0.016 | -0.027 | 0.103 | 0.035 | -115.0 / -87.9 |
+| ss_hot | 1214.02 | 0.99905 | 0.016 | -0.035 | 0.158 | 0.044 | -115.5 / -91.5 |
+| ff_hot | 1248.36 | 0.99904 | 0.042 | -0.000 | 0.174 | 0.055 | -120.0 / -90.8 |
 
-One code is 2 Vref / (Ct/Cu): 1.639 mV at tt, 1.657 at ss_cold and ss_hot, 1.616 at ff_hot, so
-+-516 codes reach +-0.846, +-0.855, +-0.855 and +-0.834 V.
+One code is 2 Vref / (Ct/Cu): 1.628 mV at tt, 1.648 at ss_cold and ss_hot, 1.602 at ff_hot, so
++-516 codes reach +-0.840, +-0.850, +-0.850 and +-0.827 V.
 
 ### Power and figure of merit
 
 RUN's power bench (tt, 1 MS/s, the gate netlist with zeboc_core, one warm-up and one measured
-conversion): VDD 27.42 uA, of which the analog core 5.76 and the logic 21.66; VREFP 9.63 uA. So
-the macro takes 1.8 V x 27.42 uA + 1.0 V x 9.63 uA = 59.0 uW (49.4 uW from VDD). In power-down
-with the clock running, at ff_hot: 1.306 uA (logic 0.810, analog 0.496, VREFP 0.0006). The
-Walden figure of merit P / (2^ENOB fs) at tt (ENOB 9.716, the model after trim) is 70.1 fJ/step
-with the reference's power, 58.7 fJ/step from VDD alone.
+conversion): VDD 30.47 uA, of which the analog core 7.67 and the logic 22.80; VREFP 9.85 uA. So
+the macro takes 1.8 V x 30.47 uA + 1.0 V x 9.85 uA = 64.7 uW (54.8 uW from VDD). In power-down
+with the clock running, at ff_hot: 1.308 uA (logic 0.812, analog 0.496, VREFP 0.0006). The
+Walden figure of merit P / (2^ENOB fs) at tt (ENOB 9.722, the model after trim) is 76.6 fJ/step
+with the reference's power, 64.9 fJ/step from VDD alone.
+
+## Layout
+
+Every leaf of the analog core is drawn, one flat Magic Tcl script a leaf (layout/) on the kit's
+device generators with its wires drawn by the script, and signed off alone by a configuration
+of kind analog: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match with the
+xschem netlist, extraction of capacitance only, and one row on the extracted leaf. The whole
+converter's benches simulate the four extractions. The core that places the leaves
+(cells/zeboc_core.spice) is not drawn, so its wires between leaves are estimates, each given
+with its reason in that file (12 fF on each top plate, 5 fF on each bottom-plate net, 20 fF on
+TRKB, 10 fF on each comparator output). The table lists the leaves.
+
+| leaf | size (um) | layout | its own row |
+|---|---|---|---|
+| zeboc_tg | 58.5 x 29.9 | one row of devices; MN, MB4, MB5 and MPWTN in p-well PW inside a deep n-well on VDD, MG2 in p-well MID in its own deep n-well, MB2/MB3 on n-well CT, MP and MWTP on n-well NW; the 10 x 10 um bootstrap capacitor over the devices on G; IN and OUT strapped on opposite halves of the switch fingers | sampler_sfdr, 72 dB at ss_cold |
+| zeboc_cdac | 175.6 x 148.7 | 2320 units of 1 um cap_mim_m3_1 in 58 columns by 40 rows, P rows in two blocks round the N block, units in pairs mirrored through the centre, a dummy ring, a met2 VSS sheet under the top plates | wiring_err, 0.05 unit |
+| zeboc_drv | 5.9 x 6.4 | pre-driver and output stage of one unit, the lvt pull-up's n-well on VREFP apart from the VDD n-well; placed 1 to 30 times a group | drv_edge, 12 ns at ss_cold |
+| zeboc_cmp | 15.8 x 30.8 | the input pair as a common-centroid ABBA quad of four fingers each with dummy fingers at both ends; M3/M4, M5/M6, MC1/MC2, the precharge devices and the latch mirrored about the centre line; DP/DN and LP/LN routed as mirror images; a p+ guard ring on VSS and an n+ ring on VDD; CLK on met4 down the centre line, the outputs leaving at the top | cmp_offset_sys, 0.3 mV at tt |
+
+The drawn switch couples its input to its held top plate through 2.17 fF of finger wiring, which
+the schematic does not have. The core cancels it with three of the kit's smallest metal finger
+capacitors (cap_vpp_01p8x01p8_m1m2_noshield) from each input to the other side's top plate, so
+the charge arrives differentially (Design failures, note 26). The isolated p-wells PW and MID
+extract as nets of their own, and every device's body terminal matches the schematic.
 
 ## Plots
 
-Made by `make plots` (tools/plots.py) from RUN's folders, in doc/plots/ (the layout by
-layout/plot_cdac.py from RUN's build/layout):
+Made by `make plots` (tools/plots.py) from RUN's folders, in doc/plots/ (the layouts by
+layout/plot_cdac.py and layout/plot_leaf.py from RUN's build/layout):
 - model_spectrum.png: the model's spectrum after trim at the corner with the lowest SNDR.
 - model_dnl_inl.png: the model's DNL and INL after trim by code density at the corner with the
   largest DNL.
@@ -160,3 +189,4 @@ layout/plot_cdac.py from RUN's build/layout):
 - settle_ss_cold.png, sampler_spectrum.png: DAC settling on the extracted array, the sampler's
   spectrum.
 - layout_cdac.png: the drawn array (the unit of P's half A on VSS in magenta).
+- layout_zeboc_tg.png, layout_zeboc_drv.png, layout_zeboc_cmp.png: the other drawn leaves.

@@ -451,3 +451,27 @@ each group's weight error from wiring, limit 0.05 unit, F10) on each version of 
 - Cause: 2.1 fF of wiring between TRK and TD.
 - Fix: TD's track runs between VDD and a new VSS shield track (0.97 fF to TRK); TD reaches
   -0.048 V.
+
+## 29. Drawing the leaves and dropping device bypass put CI over its time budget
+- Symptom: `bash .ci/run` on a clean clone of commit acc03c4 took 305.6 CPU-minutes and 49.6
+  minutes wall on 8 cores, against 193.8 CPU-minutes and 42.9 minutes for commit e0a9b81 timed
+  the same way in the same session; the budget is 1.10 times the CPU time and 45 minutes.
+- Cause: the extracted comparator has 39 devices against its schematic's 27 (each finger of the
+  input quad and each dummy is a device) and 93 coupling capacitors, the extracted switch 28
+  against 21. With the same code, cmp_noise runs took 165 to 192 s against 92 to 110 s on the
+  schematic leaves and adc_ramp runs 518 to 624 s against 414 to 452 s. Device bypass is gone
+  from the decks with a moving input (note 27), and the numerics bench adds 21 CPU-minutes. The
+  gate-level power run is dispatched after the 40 mismatch draws, about 13 minutes into the
+  converter's sign-off, and then takes 28.6 minutes: it sets the wall time.
+- Tried: the track bench's sine at 32 samples instead of 64 (half its transient; figures within
+  0.3 dB, track.sp), the power bench at trtol 2 instead of 1 (idd 0.12 % apart, 31 % less time;
+  trtol 3 moved the code by 3 and idd by 1.3 %, not taken), the flow on two threads (the same
+  netlist and report, 133 CPU-seconds less in a side-by-side run; in the clean-clone run of acc03c4
+  557 CPU-seconds and 370 s wall against 606 and 299 s on eight threads in that of e0a9b81, and the flow is on the critical path), the numerics bench with
+  its comparator in reset (834 against 1316 CPU-seconds). The kit's metal finger capacitors of
+  the feedthrough cancellation cost 4 % against plain capacitors on a short dac_settle run:
+  not the cause.
+- Open: on the pending list (ci_time). On a 2-core machine the run would need about 150 minutes,
+  past CI's 120. The next cuts to weigh are the extracted comparator's devices per evaluation
+  (the dummies and the finger-level devices that every converter run carries), the numerics
+  bench's reference run, and the place of the power run in the order signoff dispatches.
