@@ -1,4 +1,4 @@
-ZEBOC comparator resolve time (zeboc_cmp schematic)
+ZEBOC comparator resolve time (zeboc_cmp)
 * What it simulates: the comparator driven by ideal inputs at CM 0.9 V, CMPCK as in the ADC
 * (16 MHz: high 31 ns = evaluate, low 31 ns = reset, 0.1 ns edges), 5 fF on each output (the
 * SAR logic's input). Each run is two evaluations (130 ns simulated): the first, at a 20 mV

@@ -1,4 +1,4 @@
-ZEBOC comparator input-referred noise (zeboc_cmp schematic)
+ZEBOC comparator input-referred noise (zeboc_cmp)
 * Method (integrate-and-dump model of the StrongARM's integration phase). While CLK is high the
 * input pair's drain currents discharge DP and DN; the decision is fixed by the difference that
 * has built up when DP/DN have fallen by one NMOS threshold and the cross-coupled NMOS start

@@ -75,8 +75,8 @@ with the specification's shared folder beside it and an empty HOME, timed by `/u
 It exited 0: SIGNOFF PASS for each drawn leaf alone (tg, cdac, drv, cmp: DRC, LVS, extraction
 and its row), SIGNOFF OPEN for the whole converter, 79 items passed, 0 failed, 2 open on
 signoff/pending, the five planted faults each caught. The commits after acc03c4 change only
-documents, the pending list's wording and a schematic comment, nothing that a bench, the flow
-or signoff's checks read.
+documents, the pending list's wording, a schematic comment and two decks' title lines, nothing
+that a bench, the flow or signoff's checks read.
 
 Every transistor row runs on the extractions (capacitance only) of all four drawn leaves, with
 the wires between them estimated in cells/zeboc_core.spice and, for power and power-down, the
@@ -129,7 +129,48 @@ The table sets the corner figures of every row with schematic leaves (SCH: `sign
 same benches at their rows' corners, no draws, on the tree of commit acc03c4 with the three new
 leaves' layout keys taken out of signoff/zeboc.toml, the array still extracted) beside RUN's,
 printed by `python3 tools/side_by_side.py signoff/zeboc.toml SCH/values.csv RUN/values.csv`.
-SCHTABLE
+| row | limit | tt | ss_cold | ss_hot | ff_hot | margin before, after | change of margin |
+|---|---|---|---|---|---|---|---|
+| sndr | >= 55 dB | 60.16 / 60.29 | 60.21 / 60.16 | 60.14 / 60.12 | 60.15 / 60.3 | 5.141, 5.121 | -0 % |
+| inl | <= 3 LSB | 0.429 / 0.714 | 0 / 0.571 | 0 / 0.571 | 0.714 / 0.714 | 2.286, 2.286 | +0 % |
+| model_agreement | <= 2 LSB | 1 / 1 | 0 / 1 | 0 / 1 | 1 / 1 | 1, 1 | +0 % |
+| cmp_resolve | <= 12 ns |  | 4.195 / 4.503 |  |  | 7.805, 7.497 | -4 % |
+| cmp_noise | <= 0.5 mV rms |  | 0.1092 / 0.1059 |  |  | 0.3908, 0.3941 | +1 % |
+| dac_settle | <= 20 ns |  | 13.06 / 12.75 | 11.36 / 11.15 |  | 6.936, 7.251 | +5 % |
+| supply_current | <= 200 uA | 28.06 / 30.47 |  |  |  | 171.9, 169.5 | -1 % |
+| convert | <= 3 LSB | 0.429 / 0.714 |  |  |  | 2.571, 2.286 | -11 % |
+| dnl | <= 0.5 LSB | 0.1719 / 0.1406 | 0.125 / 0.1562 | 0.1405 / 0.1406 | 0.1562 / 0.1718 | 0.3281, 0.3282 | +0 % |
+| sfdr | >= 70 dB | 81.49 / 80.34 | 80.12 / 78.68 | 81.47 / 81.38 | 80.82 / 78.53 | 10.12, 8.535 | -16 % |
+| numerics | <= 0.1 LSB | 0.0162 / 0.0342 |  |  |  | 0.0838, 0.0658 | -21 % |
+| cmp_noise_budget | <= 0.3 mV rms | 0.1478 / 0.1438 |  | 0.1696 / 0.1628 | 0.1833 / 0.1784 | 0.1167, 0.1216 | +4 % |
+| step_err | <= 0.25 LSB | 0.033 / 0.0337 | 0.0207 / 0.0179 | 0.0201 / 0.0191 | 0.0797 / 0.0769 | 0.1703, 0.1731 | +2 % |
+| sampler_sfdr | >= 72 dB | 87.03 / 88.02 | 87.61 / 88.51 | 90.27 / 89.97 | 86.51 / 88.34 | 14.51, 16.02 | +10 % |
+| tg_stress | <= 2.0 V |  |  |  | 2.058 / 2.046 | -0.058, -0.046 |  |
+| hold_drift | <= 0.25 LSB | 0.4958 / 0.0371 | 0.4712 / 0.1122 | 0.4712 / 0.1121 | 0.5041 / 0.0896 | -0.2541, 0.1378 |  |
+| weights_in_range | <= 5 % | 0.1829 / 0.2262 | 0.1617 / 0.147 | 0.1245 / 0.2272 | 0.2361 / 0.372 | 4.764, 4.628 | -3 % |
+| weights_in_range_corners | <= 5 % | 0.1829 / 0.2262 | 0.1617 / 0.147 | 0.1245 / 0.2272 | 0.2361 / 0.372 | 4.764, 4.628 | -3 % |
+| werr_0 | >= -24 to <= 24 units | -0.05874 / -0.09366 | -0.06136 / -0.0845 | -0.04289 / -0.0715 | -0.06133 / -0.1016 | 23.94, 23.9 | -0 % |
+| werr_1 | >= -12.8 to <= 12.8 units | 0.02315 / 0.03361 | 0.02329 / 0.03235 | 0.0176 / 0.02509 | 0.02516 / 0.0365 | 12.77, 12.76 | -0 % |
+| werr_2 | >= -6.8 to <= 6.8 units | 0.0187 / 0.02706 | 0.01876 / 0.02415 | 0.01412 / 0.02045 | 0.01972 / 0.02962 | 6.78, 6.77 | -0 % |
+| werr_3 | >= -3.6 to <= 3.6 units | 0.01106 / 0.01619 | 0.01097 / 0.01413 | 0.00829 / 0.01207 | 0.01163 / 0.01718 | 3.588, 3.583 | -0 % |
+| werr_4 | >= -2 to <= 2 units | 0.00659 / 0.01001 | 0.00646 / 0.00837 | 0.00493 / 0.00754 | 0.007 / 0.01161 | 1.993, 1.988 | -0 % |
+| werr_5 | >= -1.1 to <= 1.1 units | -0.01395 / -0.01175 | -0.01005 / -0.00854 | -0.01111 / -0.00978 | -0.01873 / -0.0159 | 1.081, 1.084 | +0 % |
+| werr_6 | >= -0.6 to <= 0.6 units | -0.00888 / -0.00704 | -0.00651 / -0.00532 | -0.00718 / -0.00566 | -0.01178 / -0.00996 | 0.5882, 0.59 | +0 % |
+| werr_7 | >= -0.3 to <= 0.3 units | 0.00962 / 0.01126 | 0.0078 / 0.00882 | 0.00723 / 0.00868 | 0.01215 / 0.01393 | 0.2878, 0.2861 | -1 % |
+| werr_8 | >= -0.2 to <= 0.2 units | 0.00573 / 0.00776 | 0.00481 / 0.00536 | 0.00429 / 0.00576 | 0.00741 / 0.0094 | 0.1926, 0.1906 | -1 % |
+| werr_9 | >= -0.1 to <= 0.1 units | 0.00317 / 0.00287 | 0.00272 / 0.00289 | 0.00226 / 0.003 | 0.00407 / 0.00391 | 0.09593, 0.09609 | +0 % |
+| werr_10 | >= -0.05 to <= 0.05 units | 0.00172 / 0.00145 | 0.00162 / 0.00114 | 0.00122 / 0.0021 | 0.00235 / 0.00162 | 0.04765, 0.0479 | +1 % |
+| werr_11 | >= -0.05 to <= 0.05 units | 0.00183 / 0.00226 | 0.00149 / 0.00115 | 0.00125 / 0.00227 | 0.00236 / 0.00372 | 0.04764, 0.04628 | -3 % |
+| sndr_untrimmed | >= 55 dB | 60.16 / 60.29 | 60.21 / 60.16 | 60.14 / 60.12 | 60.15 / 60.3 | 5.141, 5.121 | -0 % |
+| wake_long | <= 3 LSB |  | 0 / 0 |  | 0.67 / 0.17 | 2.33, 2.83 | +21 % |
+
+Each cell reads SCH / RUN; the margin is the worst corner value's distance from the limit
+(the draws are not compared). Rows not listed gave the same corner figures in both: wake_time,
+wake_error, pd_current, range_ok, codes_hit, wake_sequence, odc_delta_err and the logic's rows.
+hold_drift fails with schematic leaves, as it should: the core's cancellation capacitors take
+out the drawn switch's 2.17 fF of input-to-output coupling, which the schematic switch lacks,
+so on the schematic they inject the opposite charge. The rows whose margin moved by more than 10 %
+(convert, numerics, sfdr, sampler_sfdr, wake_long) have their causes in Design failures, note 30.
 
 ### Run time
 

@@ -475,3 +475,23 @@ each group's weight error from wiring, limit 0.05 unit, F10) on each version of 
   past CI's 120. The next cuts to weigh are the extracted comparator's devices per evaluation
   (the dummies and the finger-level devices that every converter run carries), the numerics
   bench's reference run, and the place of the power run in the order signoff dispatches.
+
+## 30. Rows that moved by more than a tenth of their margin when the leaves were drawn
+- Symptom: against the same tree with schematic leaves (`signoff sim` of every bench at its
+  rows' corners on commit acc03c4 with the three new leaves' layout keys taken out), the
+  clean-clone run of acc03c4 moved the margins of convert by -11 %, numerics by -21 %, the
+  stretch row sfdr by -16 %, sampler_sfdr by +10 % and wake_long by +21 %.
+- Cause: convert (inl_untrimmed 0.429 to 0.714 LSB at tt) and inl move by whole codes at ramp
+  levels that lie within a fraction of a code of a threshold (offset -0.5 code), and the drawn
+  leaves' wiring moved one code from 1.6337 to 1.6279 mV at tt (Ct/Cu 1224.2 to 1228.5); the
+  worst draw, 0.714 LSB, is the same in both. numerics (0.016 to 0.034 LSB) is now set by the
+  held sample: the drawn switch's gate wiring (13.6 fF on G) and the cancellation capacitors add
+  charge at the hold edge that the benches' tolerance integrates less exactly; it stays at a
+  third of its 0.1 LSB. sfdr (stretch, 80.1 to 78.7 dB at ss_cold, 80.8 to 78.5 at ff_hot) sits on
+  the model's quantization spurs, which move with the code size and the weights. sampler_sfdr
+  (86.5 to 88.3 dB at ff_hot) improved on the drawn switch, whose boost is lower (0.80 VDD
+  against 0.85, 13.6 fF of wiring on G); how that lowers the third harmonic was not traced.
+  wake_long (0.67 to 0.17 code at ff_hot) improved because its level now sits farther from a
+  threshold.
+- Fix: none needed, since every row stays met (numerics within 0.1 LSB, sfdr above its 70 dB
+  stretch limit).

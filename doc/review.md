@@ -30,7 +30,7 @@ signoff/pending.
 | R4 | a device on the boosted node can see more than VDD | track bench prints tg_stress_v, the largest voltage across two terminals of any MOS device of zeboc_tg over its run; project row tg_stress, 2.0 V at ff_hot | built; open at 2.046 V on the extracted switch (2.059 V on its schematic) after three recorded attempts ("Design failures", note 10; signoff/pending) |
 | R5 | power-down held TRK high: a bootstrapped gate droops, a weak first sample | zeboc_sar holds TRK low in power-down and release starts the track phase; sar_tb checks TRK = 0 in power-down and until the synchroniser's release (planted fault trk_on_in_pd); bench wake_long (100 us power-down, clock held, row wake_long 3 LSB at ss_cold and ff_hot) | built |
 | R6 | review table and case notes describe switch copies that were removed | this table's R1 line and "Second review of the plan: cases that held", case 1, now say what was built and measured | fixed; to be read once more at the next review |
-| R7 | the lock lacked the rows of the main function at typical, the logic's bench and its slack | signoff/zeboc.limits.toml is the specification's locked file, which now holds convert, sar_logic, logic_setup, logic_hold and logic_violations; the project's own definitions of them are gone; signoff's lock check compares the copy on every CI run | built: lock check passed in RUN |
-| R8 | the logic's timing had no 5 % derate and a thin hold slack | set_timing_derate -early 0.95 and -late 1.05 in flow/constraint.sdc (written into the flow's final SDC, which the report reads), HOLD_SLACK_MARGIN 0.15 ns in flow/config.mk; rows logic_setup, logic_hold, logic_violations (now locked) on the flow bench | built: setup 4.04 ns, hold 0.146 ns, no violations, 416 cells (RUN) |
-| R11 | device bypass moved a moving input's conversion | bypass dropped from the whole-converter decks (zeboc_run.deck_head, power, pd) and the harmonics deck; bench numerics: 16 open-loop conversions of a 437.5 kHz -1 dBFS sine on zeboc_core at the benches' settings against reltol 1e-5 without bypass, the largest difference of the top-plate difference at the sample and before each decision, project row numerics at 0.1 LSB (tt); with bypass the same bench reads 0.108 to 0.125 LSB (Design failures, note 27) | built: row met in RUN |
-| E3 | CI time over its budget, and .ci/run counted two verdicts | .ci/run expects one SIGNOFF verdict a configuration (every signoff/*.toml but the lock); CPU time measured side by side with the code before the change, in one session, on clean clones with an empty HOME (/usr/bin/time on all of .ci/run) | built: both timings in the README's results section |
+| R7 | the lock lacked the rows of the main function at typical, the logic's bench and its slack | signoff/zeboc.limits.toml is the specification's locked file, which now holds convert, sar_logic, logic_setup, logic_hold and logic_violations; the project's own definitions of them are gone; signoff's lock check compares the copy on every CI run | built: lock check passed in the clean-clone run of acc03c4 (the README's results) |
+| R8 | the logic's timing had no 5 % derate and a thin hold slack | set_timing_derate -early 0.95 and -late 1.05 in flow/constraint.sdc (written into the flow's final SDC, which the report reads), HOLD_SLACK_MARGIN 0.15 ns in flow/config.mk; rows logic_setup, logic_hold, logic_violations (now locked) on the flow bench | built: setup 4.04 ns, hold 0.146 ns, no violations, 416 cells in the clean-clone run of acc03c4 |
+| R11 | device bypass moved a moving input's conversion | bypass dropped from the whole-converter decks (zeboc_run.deck_head, power, pd) and the harmonics deck; bench numerics: 16 open-loop conversions of a 437.5 kHz -1 dBFS sine on zeboc_core at the benches' settings against reltol 1e-5 without bypass, the largest difference of the top-plate difference at the sample and before each decision, project row numerics at 0.1 LSB (tt); with bypass the same bench reads 0.108 to 0.125 LSB (Design failures, note 27) | built: row met, 0.034 LSB in the clean-clone run of acc03c4 |
+| E3 | CI time over its budget, and .ci/run counted two verdicts | .ci/run expects one SIGNOFF verdict a configuration (every signoff/*.toml but the lock); CPU time measured side by side with the code before the change, in one session, on clean clones with an empty HOME (/usr/bin/time on all of .ci/run) | built: one verdict a configuration in the clean-clone run of acc03c4; the time budget missed, 1.58 times the CPU time of e0a9b81 and 49.6 minutes wall (README, Run time; signoff/pending ci_time; Design failures, note 29) |
