@@ -68,6 +68,17 @@ P's half A has its bottom plate on VSS so that the injection, 127.5 units, is no
 with 128 the record left the weight-1 word undetermined at this comparator's low noise and the
 script refused about one part in ten (Design failures, note 19).
 
+All four leaves are drawn: each is one flat Magic Tcl script on the kit's device generators
+with its wires drawn by the script, and each has its own configuration of kind analog (DRC in
+KLayout and Magic, LVS against the xschem netlist, extraction of capacitance only, one row on
+the leaf). The datasheet's Layout section lists them with their sizes and rows. The wires
+between the leaves are estimates in cells/zeboc_core.spice, each with its reason, since the core
+that places the leaves is not drawn. Two additions came with the drawings: the drawn switch
+couples its input to its output by 2.17 fF of finger wiring, which three of the kit's smallest
+metal finger capacitors from each input to the other side's top plate cancel (Design failures,
+note 26); and the core calls each kit MOS subcircuit of the drivers once with an explicit m,
+without which ngspice simulated the multiplied extracted driver as one copy (note 23).
+
 ## Results
 
 Every figure below comes from one run (RUN): `bash .ci/run` on a clean clone of commit acc03c4
@@ -120,8 +131,14 @@ cmp_offset_sys 0.012 mV (zeboc_cmp, tt), drv_edge 7.48 ns (zeboc_drv, ss_cold), 
 The two open rows, with their three recorded attempts (Design failures, notes 10 and 20): the
 switch's largest device voltage exceeds VDD + 20 mV by about 46 mV for a fraction of a
 nanosecond at the fastest corner (2.046 V against the project's 2.0 V on the extracted switch,
-2.059 V on its schematic); the logic's final layout has 416 kit cells against the 350 of design
+2.058 V on its schematic); the logic's final layout has 416 kit cells against the 350 of design
 review F11, whose purpose, the power-down current, is met (1.31 uA of 5 at ff_hot).
+
+Plots (doc/plots/, made by `make plots` from RUN's folders, and the layouts by
+layout/plot_cdac.py and layout/plot_leaf.py; see doc/plots/README.md): the model's spectrum and
+its DNL and INL after trim at the worst corner, the transfer and one conversion on transistors
+at tt, the wake sequence at ss_cold, the DAC settling at ss_cold, the sampler's spectrum at tt
+and ss_cold, and the four leaves' layouts.
 
 ### Schematic and extracted leaves
 
@@ -129,6 +146,7 @@ The table sets the corner figures of every row with schematic leaves (SCH: `sign
 same benches at their rows' corners, no draws, on the tree of commit acc03c4 with the three new
 leaves' layout keys taken out of signoff/zeboc.toml, the array still extracted) beside RUN's,
 printed by `python3 tools/side_by_side.py signoff/zeboc.toml SCH/values.csv RUN/values.csv`.
+
 | row | limit | tt | ss_cold | ss_hot | ff_hot | margin before, after | change of margin |
 |---|---|---|---|---|---|---|---|
 | sndr | >= 55 dB | 60.16 / 60.29 | 60.21 / 60.16 | 60.14 / 60.12 | 60.15 / 60.3 | 5.141, 5.121 | -0 % |
@@ -182,7 +200,7 @@ bench ran. RUN took 49.6 minutes wall and 305.6 CPU-minutes (18156 s user, 183 s
 which the whole converter's sign-off 43.0 minutes wall and 291.3 CPU-minutes (tools/timed.py) and
 the flow 6.2 minutes wall and 9.3 CPU-minutes, 1.58 times BASE's CPU time. **That misses the
 budget of design review E3**: at most 1.10 times BASE's CPU time and 45 minutes wall on 8 cores.
-BASE ran beside the layout work and simulations of three other jobs (load 8 to 12), RUN on an
+BASE ran beside this session's other layout work and simulations (load 8 to 12), RUN on an
 otherwise idle machine (load 8). Drawn leaves and accuracy cost the time: the extracted
 comparator has 39 devices against its schematic's 27 and 93 coupling capacitors, so cmp_noise
 runs take about twice as long and the whole-converter runs 25 to 45 % longer; device bypass is
@@ -192,23 +210,6 @@ at 32 samples (half of its transient), the power bench at trtol 2, the flow on t
 numerics bench with its comparator in reset. On a 2-core machine RUN's CPU time would need about
 150 minutes, past CI's 120 (an estimate from the CPU time, not run). The open item stands on
 signoff/pending (ci_time) and in Design failures, note 29.
-
-All four leaves are drawn: each is one flat Magic Tcl script on the kit's device generators
-with its wires drawn by the script, and each has its own configuration of kind analog (DRC in
-KLayout and Magic, LVS against the xschem netlist, extraction of capacitance only, one row on
-the leaf). The datasheet's Layout section lists them with their sizes and rows. The wires
-between the leaves are estimates in cells/zeboc_core.spice, each with its reason, since the core
-that places the leaves is not drawn. Two additions came with the drawings: the drawn switch
-couples its input to its output by 2.17 fF of finger wiring, which three of the kit's smallest
-metal finger capacitors from each input to the other side's top plate cancel (Design failures,
-note 26); and the core calls each kit MOS subcircuit of the drivers once with an explicit m,
-without which ngspice simulated the multiplied extracted driver as one copy (note 23).
-
-Plots (doc/plots/, made by `make plots` from RUN's folders, and the layout by
-layout/plot_cdac.py; see doc/plots/README.md): the model's spectrum and its DNL and INL after
-trim at the worst corner, the transfer and one conversion on transistors at tt, the wake
-sequence at ss_cold, the DAC settling at ss_cold on the extracted array, the sampler's spectrum
-at tt and ss_cold, and the array's layout.
 
 ## Set-up and use
 

@@ -27,7 +27,7 @@ signoff/pending.
 | R1 | input movement during hold couples into the top plates (second review, case 1) | switched wells in zeboc_tg (on the input in track, on the rails in hold); the cross-coupled always-off copies were built, measured and removed ("Design failures", note 6); row hold_drift (track bench, 490 kHz input moving through the hold, 0.25 LSB at every corner); the drawn switch couples IN to OUT by 2.17 fF of finger wiring, which three cross-coupled metal finger capacitors in zeboc_core cancel ("Design failures", note 26) | built; met on the extracted switch (README's table, with its run) |
 | R2 | trim refusal rules reject healthy parts (second review, case 2) | the trim script fixes the last word and exempts it, residual limit 0.8 LSB; trim test "delta = 128.5 with 0.19 LSB noise" gets twelve words | built |
 | R3 | plain gate cannot sample 490 kHz at ss_cold; the SNDR row would not see it | bootstrapped NMOS gate in zeboc_tg; rows sampler_sfdr (72 dB), step_err, hold_drift at all four corners; the model bench measures the sampler's HD2 and HD3 at 489.99 kHz on zeboc_core (8 held samples at the 8 phases of the sine) and prints them with the polynomial it applies to the sine (sampler_hd2_dbc, sampler_hd3_dbc, sampler_h2_per_v, sampler_h3_per_v2) | built and met |
-| R4 | a device on the boosted node can see more than VDD | track bench prints tg_stress_v, the largest voltage across two terminals of any MOS device of zeboc_tg over its run; project row tg_stress, 2.0 V at ff_hot | built; open at 2.046 V on the extracted switch (2.059 V on its schematic) after three recorded attempts ("Design failures", note 10; signoff/pending) |
+| R4 | a device on the boosted node can see more than VDD | track bench prints tg_stress_v, the largest voltage across two terminals of any MOS device of zeboc_tg over its run; project row tg_stress, 2.0 V at ff_hot | built; open at 2.046 V on the extracted switch (2.058 V on its schematic) after three recorded attempts ("Design failures", note 10; signoff/pending) |
 | R5 | power-down held TRK high: a bootstrapped gate droops, a weak first sample | zeboc_sar holds TRK low in power-down and release starts the track phase; sar_tb checks TRK = 0 in power-down and until the synchroniser's release (planted fault trk_on_in_pd); bench wake_long (100 us power-down, clock held, row wake_long 3 LSB at ss_cold and ff_hot) | built |
 | R6 | review table and case notes describe switch copies that were removed | this table's R1 line and "Second review of the plan: cases that held", case 1, now say what was built and measured | fixed; to be read once more at the next review |
 | R7 | the lock lacked the rows of the main function at typical, the logic's bench and its slack | signoff/zeboc.limits.toml is the specification's locked file, which now holds convert, sar_logic, logic_setup, logic_hold and logic_violations; the project's own definitions of them are gone; signoff's lock check compares the copy on every CI run | built: lock check passed in the clean-clone run of acc03c4 (the README's results) |
