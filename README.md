@@ -234,7 +234,7 @@ make test    # what CI runs: netlists, the four layouts and the model rebuilt, t
              # (signoff/tg.toml, cdac.toml, drv.toml, cmp.toml: DRC, LVS, extraction, its
              # row), then `signoff run signoff/zeboc.toml` (every bench at its corners on the
              # extracted leaves, mismatch draws, planted faults), the run's wall and CPU time
-             # and each bench's wall time, the open list
+             # and each bench's wall time, the open list (about 50 minutes on 8 cores)
 ```
 
 `make test` ends with signoff's verdicts, one a configuration. **Only SIGNOFF PASS is signed
@@ -242,10 +242,10 @@ off.** Today each drawn leaf alone ends SIGNOFF PASS and the whole converter SIG
 everything that fails is on signoff/pending, with its reason.
 
 Other targets: `make netlists` (regenerate the committed netlists after editing a schematic),
-`make layout` (the four leaves' GDS in build/layout, a few seconds), `make model` (the model's Verilator build in
-build/model, about 20 s, which the benches share), `make sar_tb` (logic bench), `make synth`
+`make layout` (the four leaves' GDS in build/layout, a few seconds), `make model` (the model's
+Verilator build in build/model, about 20 s, which the benches share), `make sar_tb` (logic bench), `make synth`
 (Yosys cell count and a leakage estimate), `make flow` (ORFS on the logic: build/flow/report.txt
-and the gate netlist on the kit's cell SPICE, build/flow/zeboc_sar.spice; about 4.5 minutes),
+and the gate netlist on the kit's cell SPICE, build/flow/zeboc_sar.spice; about 6 minutes),
 `make plots`. One bench at one corner:
 `signoff sim signoff/zeboc.toml BENCH --corner tt --samples 0 -j 1` (rows with mismatch draws
 otherwise bring their draws along). The results table above is printed by `python3
