@@ -6,7 +6,7 @@ SHELL := /bin/bash
 LEAVES := zeboc_tg zeboc_cdac zeboc_drv zeboc_cmp
 BUILT  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists built-netlists layout model sar_tb synth ramp test plots clean
+.PHONY: all netlists built-netlists layout model sar_tb synth ramp test gates plots clean
 
 all: ramp
 
@@ -52,19 +52,32 @@ ramp: built-netlists layout model
 	signoff sim signoff/zeboc.toml adc_ramp --corner tt --samples 0
 	@grep '^# level' build/signoff/zeboc.sim.adc_ramp/spec/adc_ramp/tt/command.log
 
-# Sign-off: each drawn leaf alone (DRC, LVS, extraction, its own row) while the flow builds the
-# logic's gate netlist, then the whole converter. Every run goes on whatever the others give;
-# make fails if any fails.
+# Sign-off: the whole converter, with the flow (the logic's gate netlist and report) and each
+# drawn leaf alone (DRC, LVS, extraction, its own row) running beside it. The power and pd benches
+# simulate the committed flow/zeboc_sar.spice; the flow bench waits for the flow
+# (build/flow.running holds its process id) and fails unless the flow built the same netlist.
+# Every run goes on whatever the others give; make fails if any fails.
 LEAF_CONFIGS := cdac cmp drv tg
 test: built-netlists layout model
-	@rc=0; \
+	@rc=0; rm -f build/flow.rc build/leaves.rc; \
 	( $(MAKE) --no-print-directory flow >build/flow.out 2>&1; echo $$? >build/flow.rc ) & \
-	for c in $(LEAF_CONFIGS); do signoff run signoff/$$c.toml || rc=1; done; \
-	wait; cat build/flow.out; [ "$$(cat build/flow.rc)" = 0 ] || rc=1; \
+	echo $$! >build/flow.running; \
+	( r=0; for c in $(LEAF_CONFIGS); do signoff run signoff/$$c.toml || r=1; done; \
+	  echo $$r >build/leaves.rc ) >build/leaves.out 2>&1 & \
 	python3 tools/timed.py signoff run signoff/zeboc.toml || rc=1; \
+	wait; rm -f build/flow.running; \
+	echo "== the flow (run beside the sign-off) =="; cat build/flow.out; \
+	[ "$$(cat build/flow.rc)" = 0 ] || rc=1; \
+	echo "== the drawn leaves (run beside the sign-off) =="; cat build/leaves.out; \
+	[ "$$(cat build/leaves.rc)" = 0 ] || rc=1; \
 	echo "== open items (signoff/pending) =="; \
 	cat signoff/pending; \
 	exit $$rc
+
+# The committed gate netlist (flow/zeboc_sar.spice, generated: its first line says so) from a
+# fresh flow, after an edit of rtl/ or flow/.
+gates: flow
+	cp build/flow/zeboc_sar.spice flow/zeboc_sar.spice
 
 clean:
 	rm -rf build

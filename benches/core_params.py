@@ -107,6 +107,14 @@ seed) the delvto of XM1 was the same in these decks and in the whole converter's
 (m.xadc.xcore.xcmp.xm1), 1.50318e-3 V, and so were those of XM2, the switch NMOS, a driver
 device and the first and last array unit.
 
+Shared results: the model, adc_ramp, odc_levels and weights benches run these decks on the same
+corner and draw (the same header, netlist and core give the same deck, but for the run folder's
+path). Each deck therefore runs through zeboc_run.run_ngspice with shared=True: the first bench
+to reach it simulates it, and the others copy its log and data files from build/shared_runs
+(named by a hash of the deck and of every project file it includes; the log's first line names
+the run folder that simulated it, and the CPU comment below says "shared result"). A changed
+deck, netlist, header or core is a new hash and a new simulation.
+
 CPU_NOTE: ngspice CPU seconds at one thread on the extracted array, measured by this module
 (printed as comments) in `signoff sim signoff/zeboc.toml core_params --corner tt --samples 0
 -j 1` through a temporary command bench, machine load 1.7 to 2.9 on 8 cores: weights 52.1,
@@ -453,9 +461,12 @@ def printed(text, name, deck, count=1):
 def run(c, text, name, cpu):
     """One deck in the run folder; its ngspice CPU seconds go into cpu[name]."""
     t0 = os.times()
-    log = zr.run_ngspice(c, text, f"core_params_{name}.sp", f"core_params_{name}.log")
+    log = zr.run_ngspice(c, text, f"core_params_{name}.sp", f"core_params_{name}.log",
+                         shared=True)
     t1 = os.times()
     cpu[name] = (t1.children_user + t1.children_system) - (t0.children_user + t0.children_system)
+    if zr.was_shared(c, f"core_params_{name}.log"):
+        cpu[name] = None
     return log
 
 
@@ -624,7 +635,7 @@ def measure(c, harmonics=True):
       sn (rms, held difference), sn_top_v, sn_ktc_v, ct_f, vboot_v, op_track
       hd2_dbc, hd3_dbc, h2 (1/V), h3 (1/V^2), h2_phase_deg, h3_phase_deg, hd_gain, hd_samples
           only with harmonics
-      vrefp, vrefn, temp_k, cpu_s (ngspice CPU seconds of each deck)
+      vrefp, vrefn, temp_k, cpu_s (ngspice CPU seconds of each deck; None for a shared result)
     Fails through zr.die when a deck fails, a figure is missing or the decks' draws differ."""
     cpu = {}
     t0 = os.times()
@@ -632,6 +643,8 @@ def measure(c, harmonics=True):
     t1 = os.times()
     cpu["weights"] = (t1.children_user + t1.children_system) - (t0.children_user
                                                                 + t0.children_system)
+    if zr.was_shared(c, "weights.log"):
+        cpu["weights"] = None
     r = {"weights": w["weights"], "wa": w["wa"], "wb": w["wb"], "ct_cu": w["ct_cu"],
          "code_v": w["code_mv"] / 1e3, "delvto": w["delvto_v"],
          "vrefp": c.vrefp, "vrefn": c.vrefn}
@@ -674,7 +687,9 @@ def print_figures(p):
     print(f"# noise deck, tracking: gate - input {op['g_minus_in_v'][0]:.4f} / "
           f"{op['g_minus_in_v'][1]:.4f} V")
     for name, sec in p["cpu_s"].items():
-        print(f"# ngspice CPU, {name} deck: {sec:.1f} s")
+        print(f"# ngspice CPU, {name} deck: " + ("shared result (its log names the run folder"
+                                                 " that simulated it)" if sec is None
+                                                 else f"{sec:.1f} s"))
     errs = [wk - n for wk, n in zip(p["weights"], wm.UNITS)]
     out = [(f"werr_{k}_units", e, ".5f") for k, e in enumerate(errs)] + [
         ("werr_max_pct", max(100 * abs(e) / n for e, n in zip(errs, wm.UNITS)), ".4f"),

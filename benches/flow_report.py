@@ -1,10 +1,17 @@
 """flow_report.py: the bench `flow`: figures of the logic's final layout from the flow's report.
 
 `make flow` runs ORFS on rtl/*.sv (flow/config.mk; sky130hd, slow and fast corners) and then
-flow/report.tcl on the final layout, which writes build/flow/report.txt. The flow is built by
-make before sign-off runs (as the array's layout is), because the power and pd benches simulate
-its netlist too; this bench runs no tool and simulates nothing (no corners: the report holds both
-of the flow's Liberty corners).
+flow/report.tcl on the final layout, which writes build/flow/report.txt, and flow/v2spice.py,
+which writes the final gate netlist build/flow/zeboc_sar.spice. The power and pd benches
+simulate the committed copy of that netlist, flow/zeboc_sar.spice (`make gates` writes it), so
+that `make test` can run the converter's sign-off while the flow runs beside it. This bench
+checks that the two are the same file, byte for byte: the benches simulated the logic that the
+flow builds from rtl/ today. It runs no tool and simulates nothing (no corners: the report
+holds both of the flow's Liberty corners).
+
+While `make test` runs the flow, build/flow.running holds the flow's process id; this bench
+waits for that process to end (a poll every 5 s, at most WAIT_POLLS polls), then fails if
+build/flow.rc holds a non-zero exit code of the flow.
 
 Prints:
   setup_slack_ns    worst setup slack over the slow and fast corners
@@ -16,8 +23,10 @@ Prints:
                     counted)
   cells_synth       kit cells out of synthesis (before repair, clock tree and hold buffers)
   hold_buffers, clock_buffers  the delay cells of hold repair and the clock-tree buffers
-Fails (non-zero exit, no figures) when the report or one of its lines is missing or unread, or
-when it is older than an input of the flow (run `make flow`).
+Fails (non-zero exit, no figures) when the report or one of its lines is missing or unread, when
+it is older than an input of the flow (run `make flow`), when the flow failed or still runs after
+the wait, or when flow/zeboc_sar.spice differs from build/flow/zeboc_sar.spice (run `make gates`
+and commit it).
 Simulates nothing; run time 0.37 s wall, 0.25 s CPU (`time python3 benches/flow_report.py`). The
 flow itself (`make flow`) takes about 7 minutes wall and 13 CPU-minutes (flow/config.mk).
 """
@@ -33,6 +42,11 @@ SYNTH_STAT = os.path.join(ROOT, "build", "flow", "reports", "sky130hd", "zeboc_s
 INPUTS = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + [
     os.path.join(ROOT, "flow", f) for f in ("config.mk", "constraint.sdc", "bind_ckgate.tcl",
                                             "cts_nets.tcl", "corners.mk", "report.tcl")]
+BUILT_GATES = os.path.join(ROOT, "build", "flow", "zeboc_sar.spice")
+COMMITTED_GATES = os.path.join(ROOT, "flow", "zeboc_sar.spice")
+RUNNING = os.path.join(ROOT, "build", "flow.running")
+FLOW_RC = os.path.join(ROOT, "build", "flow.rc")
+WAIT_POLLS = 720                       # 5 s each: an hour; the flow takes about 7 minutes
 RULES = ["setup_violations", "hold_violations", "max_slew", "max_cap", "max_fanout"]
 
 
@@ -40,7 +54,45 @@ def die(msg):
     sys.exit(f"flow_report: {msg}")
 
 
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def wait_for_flow():
+    """Wait while make test's flow runs; fail if it failed or outlasts the wait."""
+    import time
+    if os.path.isfile(RUNNING):
+        text = open(RUNNING).read().strip()
+        if not text.isdigit():
+            die(f"unread process id in {os.path.relpath(RUNNING, ROOT)}: {text!r}")
+        pid = int(text)
+        for _ in range(WAIT_POLLS):
+            if not alive(pid):
+                break
+            time.sleep(5)
+        else:
+            die(f"the flow (process {pid}) still runs after {WAIT_POLLS} polls of 5 s")
+    if os.path.isfile(FLOW_RC):
+        rc = open(FLOW_RC).read().strip()
+        if rc != "0":
+            die(f"the flow failed (exit {rc!r} in {os.path.relpath(FLOW_RC, ROOT)}; its output is "
+                "in build/flow.out)")
+
+
 def main():
+    wait_for_flow()
+    for path in (BUILT_GATES, COMMITTED_GATES):
+        if not os.path.isfile(path):
+            die(f"{os.path.relpath(path, ROOT)} not found: run `make flow` (and `make gates`)")
+    if open(BUILT_GATES, "rb").read() != open(COMMITTED_GATES, "rb").read():
+        die("flow/zeboc_sar.spice, which the power and pd benches simulate, differs from the "
+            "flow's build/flow/zeboc_sar.spice: run `make gates` and commit it")
     for path in (REPORT, SYNTH_STAT):
         if not os.path.isfile(path):
             die(f"{os.path.relpath(path, ROOT)} not found: run `make flow` first")

@@ -1,6 +1,7 @@
 * pd: current in power-down with the clock running, logic included (row pd_current).
 * Simulates zeboc_core on transistors with the logic's gate netlist on the kit's cell SPICE
-* (benches/zeboc_gates.spice; `make flow` builds the netlist) for 2.1 us with PD held high and
+* (benches/zeboc_gates.spice; the committed flow/zeboc_sar.spice, which the flow bench compares
+* with the flow's own in build/flow) for 2.1 us with PD held high and
 * the 16 MHz clock running, maximum time step 5 ns; input 0.3 V differential (CM 0.9 V, 50 ohm
 * each side). The first 100 ns are left out of the average.
 * Run time (signoff sim signoff/zeboc.toml pd --corner ff_hot --samples 0 -j 1, the logic before
@@ -25,7 +26,7 @@
 *   ipd_analog_ua  zeboc_core's VDD current
 *   ipd_vrefp_ua   the VREFP current
 .include cells/zeboc_core.spice
-.include build/flow/zeboc_sar.spice
+.include flow/zeboc_sar.spice
 .include benches/zeboc_gates.spice
 XADC vinp vinn vrefp vrefn vdd vddl 0 clk pd valid trk
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0

@@ -1,6 +1,7 @@
 * power: supply and reference current of the whole converter at 1 MS/s, logic included.
 * Simulates zeboc_core on transistors with the logic's gate netlist on the kit's cell SPICE
-* (benches/zeboc_gates.spice; `make flow` builds the netlist) for 2.21 us, maximum time step 1 ns:
+* (benches/zeboc_gates.spice; the committed flow/zeboc_sar.spice, which the flow bench compares
+* with the flow's own in build/flow) for 2.21 us, maximum time step 1 ns:
 *   0 to 37.8 ns         PD high (the operating point with every flop reset); PD falls at 37.8 ns
 *                        (clock low)
 *   125 to 1125 ns       warm-up conversion (the first after release); its VALID at 1187.5 ns
@@ -57,7 +58,7 @@
 *   dout_warmup, d_units_warmup, dout_err_warmup  the same for the warm-up conversion
 * power.dat (run folder): CLK, TRK, VALID and the three supply currents, for plots.
 .include cells/zeboc_core.spice
-.include build/flow/zeboc_sar.spice
+.include flow/zeboc_sar.spice
 .include benches/zeboc_gates.spice
 XADC vinp vinn vrefp vrefn vdd vddl 0 clk pd valid trk
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0

@@ -191,7 +191,7 @@ def mean(t, y, a, b):
 
 def measure(c, title="weights: zeboc_core, DC charge steps of each group and offset half"):
     """Simulate and return the figures as a dict (see the module's docstring)."""
-    text = zr.run_ngspice(c, deck(c, title), "weights.sp", "weights.log")
+    text = zr.run_ngspice(c, deck(c, title), "weights.sp", "weights.log", shared=True)
     m = re.search(r"^weights_delvto_v = (\S+)\s*$", text, re.M)
     if not m:
         zr.die("ngspice printed no delvto for " + DELVTO_DEV)

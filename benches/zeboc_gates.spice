@@ -1,7 +1,8 @@
 * zeboc_gates: the whole converter with the logic on transistors: zeboc_core and the logic's
 * gate netlist (zeboc_sar_gates: the flow's final netlist on the kit's cell SPICE, written by
-* `make flow` to build/flow/zeboc_sar.spice) in one circuit, with no bridges. Decks .include
-* cells/zeboc_core.spice and build/flow/zeboc_sar.spice before this file.
+* `make flow` to build/flow/zeboc_sar.spice and committed as flow/zeboc_sar.spice by `make
+* gates`; the flow bench fails when the two differ) in one circuit, with no bridges. Decks
+* .include cells/zeboc_core.spice and flow/zeboc_sar.spice before this file.
 * The logic has its own supply pin VDDL, so that a bench measures its current apart from the
 * analog core's (VDD); both share VSS. The static inputs are tied here: the nominal words 16*w
 * (W[14k+13:14k] weights decision k; architecture, section 1) and TRIM = 0 (normal mode).

@@ -167,8 +167,16 @@ def converter_deck(c, title, source_p, source_n, t_stop, t_max, save, dat, vecto
 CODE_RE = re.compile(r"ZEBOC_CODE t_sample_ns=(\S+) t_valid_ns=(\S+) dout=(\d+) d=([0-9a-fA-FxXzZ]+) pol=(\S+)")
 
 
-def run_ngspice(c, deck_text, deck_name, log_name, timeout_s=3000):
-    """Run ngspice in the run folder; return the log text. Fails on any ngspice error."""
+def run_ngspice(c, deck_text, deck_name, log_name, timeout_s=3000, shared=False):
+    """Run ngspice in the run folder; return the log text. Fails on any ngspice error.
+    shared=True: the deck is one that several benches run on the same corner and draw (the
+    model's parameter decks: adc_ramp, model, odc_levels and weights all measure them). Its
+    log and the files it writes with wrdata are kept under build/shared_runs, named by a hash
+    of everything the simulation reads (shared_key), and an identical deck later or in another
+    bench copies them instead of simulating again; one that asks while the first still runs
+    waits for it (a lock a key)."""
+    if shared:
+        return shared_run(c, deck_text, deck_name, log_name, timeout_s)
     deck = os.path.join(c.dir, deck_name)
     with open(deck, "w") as fh:
         fh.write(deck_text)
@@ -186,6 +194,88 @@ def run_ngspice(c, deck_text, deck_name, log_name, timeout_s=3000):
         die(f"ngspice failed on {deck_name} (exit {res.returncode}): "
             + "; ".join(bad[:3]) + f"; see {log}")
     return text
+
+
+SHARED_DIR = os.path.join(ROOT, "build", "shared_runs")
+INCLUDE_RE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)", re.M | re.I)
+
+
+def _hash_text(h, text, seen, base, run_dir):
+    """Feed a netlist's lines into h, the run folder's path taken out and without comment lines
+    (a comment moves no node), then every project file it includes, recursively (a relative
+    path from the including file's folder); the kit's own files (under PDK_ROOT) are read by
+    path alone."""
+    lines = [l.replace(run_dir, "<RUN>") for l in text.splitlines()
+             if not l.lstrip().startswith("*")]
+    h.update("\n".join(lines).encode())
+    pdk = os.path.abspath(os.environ.get("PDK_ROOT", "/nonexistent-kit-root")) + os.sep
+    for name in INCLUDE_RE.findall(text):
+        path = os.path.abspath(os.path.join(base, name))
+        if path in seen:
+            continue
+        seen.add(path)
+        h.update(f"\n<include {path.replace(run_dir, '<RUN>')}>\n".encode())
+        if path.startswith(pdk):
+            continue
+        if not os.path.isfile(path):
+            die(f"a deck includes {path}, which is missing")
+        _hash_text(h, open(path, errors="replace").read(), seen, os.path.dirname(path), run_dir)
+
+
+def shared_key(c, deck_text):
+    """Hash of what one simulation reads: the deck with the run folder's path taken out, every
+    project file it includes (header with corner, seed and supplies; the extracted leaves;
+    the core), the run folder's .spiceinit and ngspice's version."""
+    import hashlib
+    h = hashlib.sha256()
+    _hash_text(h, deck_text, set(), c.dir, c.dir)
+    h.update(open(os.path.join(c.dir, ".spiceinit")).read().encode())
+    h.update(subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout.encode())
+    return h.hexdigest()[:32]
+
+
+def shared_run(c, deck_text, deck_name, log_name, timeout_s):
+    import fcntl
+    import shutil
+    outputs = re.findall(r"^\s*wrdata\s+(\S+)", deck_text, re.M)
+    key = shared_key(c, deck_text)
+    os.makedirs(SHARED_DIR, exist_ok=True)
+    store = os.path.join(SHARED_DIR, key)
+    with open(store + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not os.path.isfile(os.path.join(store, "complete")):
+            text = run_ngspice(c, deck_text, deck_name, log_name, timeout_s)
+            tmp = store + f".tmp{os.getpid()}"
+            shutil.rmtree(tmp, ignore_errors=True)
+            os.makedirs(tmp)
+            for f in outputs + [log_name]:
+                src = os.path.join(c.dir, f)
+                if not os.path.isfile(src):
+                    die(f"ngspice on {deck_name} wrote no {f}")
+                shutil.copy(src, os.path.join(tmp, os.path.basename(f)))
+            with open(os.path.join(tmp, "deck.sp"), "w") as fh:
+                fh.write(deck_text)
+            with open(os.path.join(tmp, "complete"), "w") as fh:
+                fh.write(f"simulated in {c.dir}\n")
+            shutil.rmtree(store, ignore_errors=True)
+            os.rename(tmp, store)
+            return text
+    origin = open(os.path.join(store, "complete")).read().split(" in ", 1)[1].strip()
+    with open(os.path.join(c.dir, deck_name), "w") as fh:
+        fh.write(deck_text)
+    for f in outputs:
+        shutil.copy(os.path.join(store, os.path.basename(f)), os.path.join(c.dir, f))
+    text = open(os.path.join(store, log_name), errors="replace").read()
+    with open(os.path.join(c.dir, log_name), "w") as fh:
+        fh.write(f"* shared result: this deck, identical in all it reads, was simulated in "
+                 f"{origin}; its log follows\n" + text)
+    return text
+
+
+def was_shared(c, log_name):
+    """True when the run folder's log is a shared result copied by shared_run."""
+    with open(os.path.join(c.dir, log_name), errors="replace") as fh:
+        return fh.readline().startswith("* shared result:")
 
 
 def parse_codes(text):
