@@ -10,8 +10,8 @@ driver and the comparator) are drawn in Magic Tcl, each signed off alone, and ev
 simulates their extractions; the conversion logic is synthesisable SystemVerilog.
 
 **Status: the whole converter on its four drawn and extracted leaves, trimmed at every corner
-and mismatch draw; sign-off OPEN on two rows; CI over its time budget.** Each leaf ends SIGNOFF
-PASS alone, and every specification row is met with all four extracted. The logic has the ODC
+and mismatch draw; sign-off OPEN on two rows.** Each leaf ends SIGNOFF PASS alone, and every
+specification row is met with all four extracted. The logic has the ODC
 trim mode and goes through the OpenROAD flow scripts (5 % derate) to a gate netlist on
 sky130_fd_sc_hd, which the power and power-down benches simulate on the kit's cell SPICE with
 the transistor core; the real-number model (model/) runs the product logic on parameters
@@ -19,9 +19,9 @@ measured on the transistor core at each corner and mismatch draw; the trim scrip
 model's ODC record into the trim words that the transistor ramp then uses. The datasheet is
 doc/datasheet.md. Open (signoff/pending, each with its reason): the device-stress row of the
 sampling switch (2.046 V against 2.0 V at ff_hot) and the logic's cell count (416 kit cells
-against design review F11's 350), each after three recorded attempts; the CI run's time (1.58
-times the CPU time of the code before the leaves were drawn, 49.6 minutes wall, against 1.10
-times and 45 minutes); and the trim search on chip, not built yet. Sign-off ends SIGNOFF OPEN.
+against design review F11's 350), each after three recorded attempts, and the trim search on
+chip, not built yet. CI runs within its time budget (Run time, below). Sign-off ends SIGNOFF
+OPEN.
 
 ## Block diagram
 
@@ -192,24 +192,35 @@ so on the schematic they inject the opposite charge. The rows whose margin moved
 
 ### Run time
 
-The code this work started from (commit e0a9b81), timed the same way in the same session
-(BASE: clean clone, shared folder beside it, empty HOME): 42.9 minutes wall and 193.8
-CPU-minutes (11490 s user, 140 s system) for all of `.ci/run`; it ended SIGNOFF FAIL on the lock
-check alone, since the specification's lock had gained five rows (design review R7), and every
-bench ran. RUN took 49.6 minutes wall and 305.6 CPU-minutes (18156 s user, 183 s system), of
-which the whole converter's sign-off 43.0 minutes wall and 291.3 CPU-minutes (tools/timed.py) and
-the flow 6.2 minutes wall and 9.3 CPU-minutes, 1.58 times BASE's CPU time. **That misses the
-budget of design review E3**: at most 1.10 times BASE's CPU time and 45 minutes wall on 8 cores.
-BASE ran beside this session's other layout work and simulations (load 8 to 12), RUN on an
-otherwise idle machine (load 8). Drawn leaves and accuracy cost the time: the extracted
-comparator has 39 devices against its schematic's 27 and 93 coupling capacitors, so cmp_noise
-runs take about twice as long and the whole-converter runs 25 to 45 % longer; device bypass is
-gone from the decks with a moving input (design review R11), and the bench numerics is new (21
-CPU-minutes). What was cut, each with its before and after in its file: the track bench's sine
-at 32 samples (half of its transient), the power bench at trtol 2, the flow on two threads, the
-numerics bench with its comparator in reset. On a 2-core machine RUN's CPU time would need about
-150 minutes, past CI's 120 (an estimate from the CPU time, not run). The open item stands on
-signoff/pending (ci_time) and in Design failures, note 29.
+Both runs below were timed in one session on clean clones, with the shared folder beside each
+and an empty HOME, by /usr/bin/time on all of `.ci/run`.
+
+| run | commit | exit | CPU-minutes | wall, minutes |
+|---|---|---|---|---|
+| before the leaves were drawn (BASE2) | e0a9b81 | 1, SIGNOFF FAIL on the lock alone | 234.5 (13921 s user, 146 s system) | 39.9 |
+| this tree's code (M2) | 7a9ed3c | 0 | 186.9 (11081 s user, 132 s system) | 36.2 |
+
+M2 takes 0.80 times BASE2's CPU time, within design review E3's 1.10 times and 45 minutes on 8
+cores. Its 49 figures equal those of RUN (the clean-clone run of acc03c4, in the results
+above), and its verdicts are the same. The converter's sign-off took 35.7 minutes wall and
+172.6 CPU-minutes of it (tools/timed.py). BASE2 and M2 ran on an otherwise quiet machine, apart
+from two helpers' Icarus and Tcl runs beside M2.
+
+Two changes brought the time down from RUN's 305.6 CPU-minutes and 49.6 minutes wall (measured
+in an earlier session against 193.8 CPU-minutes for e0a9b81, 1.58 times):
+- The model, adc_ramp, odc_levels and weights benches used to run the same parameter decks on
+  the same corner and draw. Each deck now runs once, and the other benches copy its results
+  (benches/core_params.py, "Shared results").
+- The committed gate netlist flow/zeboc_sar.spice lets the converter's sign-off start at once,
+  with the flow and the leaves' sign-offs beside it. The flow bench checks that the flow
+  rebuilds the same netlist. The power run, which sets the wall time, now starts 12 minutes
+  after `.ci/run` does, against 20 before.
+
+The same machine gives one tree CPU times 20 to 30 % apart on different runs. The tree of fcdb28b
+with only the first change took 247.3 CPU-minutes (1.05 times BASE2) beside this session's other
+simulations. On a 2-core machine M2's CPU time would need about 95 minutes, and 247.3 CPU-minutes
+about 124, against CI's 120 (an estimate from the CPU time, not run). Design failures, note 29
+has the causes and each cut.
 
 ## Set-up and use
 
@@ -229,12 +240,12 @@ make ramp    # the main job: draws the leaves, builds the model, then at typical
              # script, and converts the 8-level ramp and +-0.8 V on transistors (leaves
              # extracted) with those words (about 6 minutes on this machine); prints each
              # level's code, the model's, and the figures
-make test    # what CI runs: netlists, the four layouts and the model rebuilt, the logic's
-             # gate netlist (make flow, ORFS) while each drawn leaf is signed off alone
-             # (signoff/tg.toml, cdac.toml, drv.toml, cmp.toml: DRC, LVS, extraction, its
-             # row), then `signoff run signoff/zeboc.toml` (every bench at its corners on the
-             # extracted leaves, mismatch draws, planted faults), the run's wall and CPU time
-             # and each bench's wall time, the open list (about 50 minutes on 8 cores)
+make test    # what CI runs: netlists, the four layouts and the model rebuilt, then
+             # `signoff run signoff/zeboc.toml` (every bench at its corners on the extracted
+             # leaves, mismatch draws, planted faults) with the logic's flow (make flow, ORFS)
+             # and each drawn leaf's own sign-off (signoff/tg.toml, cdac.toml, drv.toml,
+             # cmp.toml: DRC, LVS, extraction, its row) running beside it; the run's wall and
+             # CPU time, each bench's wall time, the open list (about 36 minutes on 8 cores)
 ```
 
 `make test` ends with signoff's verdicts, one a configuration. **Only SIGNOFF PASS is signed
@@ -246,6 +257,8 @@ Other targets: `make netlists` (regenerate the committed netlists after editing 
 Verilator build in build/model, about 20 s, which the benches share), `make sar_tb` (logic bench), `make synth`
 (Yosys cell count and a leakage estimate), `make flow` (ORFS on the logic: build/flow/report.txt
 and the gate netlist on the kit's cell SPICE, build/flow/zeboc_sar.spice; about 6 minutes),
+`make gates` (copies that netlist to the committed flow/zeboc_sar.spice after an edit of rtl/ or
+flow/; the flow bench fails while the two differ),
 `make plots`. One bench at one corner:
 `signoff sim signoff/zeboc.toml BENCH --corner tt --samples 0 -j 1` (rows with mismatch draws
 otherwise bring their draws along). The results table above is printed by `python3
@@ -259,7 +272,7 @@ WORDS` (trim/README.md).
 | cells/ | xschem leaves (zeboc_tg, zeboc_cdac, zeboc_drv, zeboc_cmp) with their generated netlists, the hand-written core zeboc_core.spice, cells/netlist.sh |
 | layout/ | one Magic Tcl script a drawn leaf (zeboc_tg.tcl, zeboc_cdac.tcl, zeboc_drv.tcl, zeboc_cmp.tcl; `make layout` draws them into build/layout), plot_cdac.py and plot_leaf.py (the layout plots) |
 | rtl/ | zeboc_sar.sv (normal and trim mode), zeboc_ckgate.sv |
-| flow/ | the logic's flow: ORFS configuration (config.mk, corners.mk), constraints (constraint.sdc), clock-gate binding and clock-tree settings, the report script, v2spice.py (gate netlist to the kit's cell SPICE), flow.mk (`make flow`) |
+| flow/ | the logic's flow: ORFS configuration (config.mk, corners.mk), constraints (constraint.sdc), clock-gate binding and clock-tree settings, the report script, v2spice.py (gate netlist to the kit's cell SPICE), flow.mk (`make flow`), zeboc_sar.spice (the gate netlist, generated by v2spice.py and committed by `make gates`) |
 | model/ | the real-number model: zeboc_core_rnm.sv (the core as its equations), zeboc_model_tb.sv (its top with the product logic), README.md |
 | tb/ | the logic bench and the synthesis check |
 | benches/ | ngspice decks and command benches, with the d_cosim top (zeboc_cosim.sv, zeboc_adc.spice), the model's parameter decks (core_params.py, which runs the weights' measuring code weights_meas.py) and the model's runner and analysis (zeboc_model.py) |

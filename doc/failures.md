@@ -471,10 +471,30 @@ each group's weight error from wiring, limit 0.05 unit, F10) on each version of 
   its comparator in reset (834 against 1316 CPU-seconds). The kit's metal finger capacitors of
   the feedthrough cancellation cost 4 % against plain capacitors on a short dac_settle run:
   not the cause.
-- Open: on the pending list (ci_time). On a 2-core machine the run would need about 150 minutes,
-  past CI's 120. The next cuts to weigh are the extracted comparator's devices per evaluation
-  (the dummies and the finger-level devices that every converter run carries), the numerics
-  bench's reference run, and the place of the power run in the order signoff dispatches.
+- Fix (commit 7a9ed3c):
+  - The parameter decks (weights, hold, noise, harmonics) that the model, adc_ramp, odc_levels
+    and weights benches each ran on the same corner and draw now run once. The first bench
+    simulates a deck, and the others copy its log and data from build/shared_runs. A deck is
+    named by a hash of its text and of every project file it reads (benches/zeboc_run.py,
+    shared_run). In the run below, 54 logs are such copies, and the 49 figures of the
+    converter's report equal those of the clean-clone run of acc03c4.
+  - The gate netlist of the logic is committed as flow/zeboc_sar.spice (`make gates`). The power
+    and pd benches simulate it, and the flow bench fails unless the flow in CI builds the same
+    file. So `make test` runs the converter's sign-off beside the flow and the leaves' sign-offs.
+    It no longer waits about 7 minutes for them, and the power run is dispatched 12 minutes after
+    the start instead of 20.
+  - Timed in this session on clean clones with an empty HOME: e0a9b81 took 234.5 CPU-minutes
+    and 39.9 minutes wall, and 7a9ed3c took 186.9 CPU-minutes (0.80 times) and 36.2 minutes
+    wall, exit 0, with the same verdicts as acc03c4. With the parameter decks shared but the old
+    order of make test, the tree of fcdb28b took 247.3 CPU-minutes (1.05 times) and 50.4
+    minutes wall, beside other simulations of this session (load up to 12).
+  - The CPU time of one tree moved by 20 to 30 % between runs on this shared machine: e0a9b81
+    took 193.8 CPU-minutes in the session of note 29's symptom.
+- Tried, not taken: ngspice without HSPICE compatibility (signoff sets `ngbehavior=hsa` for the
+  kit) ran the weights deck in 12.4 s against 20.4 s with the same waveform to 1 uV. It expands
+  the gate-level power deck into per-instance model copies, though: that run held 4.6 GB and was
+  still reading its netlist when it was stopped after 10 minutes. The project keeps the mode
+  that signoff uses.
 
 ## 30. Rows that moved by more than a tenth of their margin when the leaves were drawn
 - Symptom: against the same tree with schematic leaves (`signoff sim` of every bench at its

@@ -33,4 +33,4 @@ signoff/pending.
 | R7 | the lock lacked the rows of the main function at typical, the logic's bench and its slack | signoff/zeboc.limits.toml is the specification's locked file, which now holds convert, sar_logic, logic_setup, logic_hold and logic_violations; the project's own definitions of them are gone; signoff's lock check compares the copy on every CI run | built: lock check passed in the clean-clone run of acc03c4 (the README's results) |
 | R8 | the logic's timing had no 5 % derate and a thin hold slack | set_timing_derate -early 0.95 and -late 1.05 in flow/constraint.sdc (written into the flow's final SDC, which the report reads), HOLD_SLACK_MARGIN 0.15 ns in flow/config.mk; rows logic_setup, logic_hold, logic_violations (now locked) on the flow bench | built: setup 4.04 ns, hold 0.146 ns, no violations, 416 cells in the clean-clone run of acc03c4 |
 | R11 | device bypass moved a moving input's conversion | bypass dropped from the whole-converter decks (zeboc_run.deck_head, power, pd) and the harmonics deck; bench numerics: 16 open-loop conversions of a 437.5 kHz -1 dBFS sine on zeboc_core at the benches' settings against reltol 1e-5 without bypass, the largest difference of the top-plate difference at the sample and before each decision, project row numerics at 0.1 LSB (tt); with bypass the same bench reads 0.108 to 0.125 LSB (Design failures, note 27) | built: row met, 0.034 LSB in the clean-clone run of acc03c4 |
-| E3 | CI time over its budget, and .ci/run counted two verdicts | .ci/run expects one SIGNOFF verdict a configuration (every signoff/*.toml but the lock); CPU time measured side by side with the code before the change, in one session, on clean clones with an empty HOME (/usr/bin/time on all of .ci/run) | built: one verdict a configuration in the clean-clone run of acc03c4; the time budget missed, 1.58 times the CPU time of e0a9b81 and 49.6 minutes wall (README, Run time; signoff/pending ci_time; Design failures, note 29) |
+| E3 | CI time over its budget, and .ci/run counted two verdicts | .ci/run expects one SIGNOFF verdict a configuration (every signoff/*.toml but the lock); CPU time measured side by side with the code before the change, in one session, on clean clones with an empty HOME (/usr/bin/time on all of .ci/run) | met: 186.9 CPU-minutes and 36.2 minutes wall for 7a9ed3c against 234.5 and 39.9 for e0a9b81 in one session (0.80 times; README, Run time); shared parameter decks and the committed gate netlist (Design failures, note 29); one verdict a configuration in that run |
