@@ -6,7 +6,7 @@ SHELL := /bin/bash
 LEAVES := zeboc_tg zeboc_cdac zeboc_drv zeboc_cmp
 BUILT  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists built-netlists layout model sar_tb synth ramp test gates plots clean
+.PHONY: all netlists built-netlists layout model sar_tb trim_tb synth ramp test gates plots clean
 
 all: ramp
 
@@ -41,6 +41,11 @@ model:
 # Logic bench: prints `failures = N` (also run by signoff as the bench sar_tb).
 sar_tb:
 	sh tb/run_sar_tb.sh
+
+# Engine bench of the trim search on chip (rtl/zeboc_trim.sv): prints its figures and `failures = N`
+# (also run by signoff as the bench trim_tb).
+trim_tb:
+	python3 tb/run_trim_tb.py
 
 # Synthesis check of the logic on the kit's cells: prints `cells = N`.
 synth:

@@ -1,6 +1,6 @@
 """flow_report.py: the bench `flow`: figures of the logic's final layout from the flow's report.
 
-`make flow` runs ORFS on rtl/*.sv (flow/config.mk; sky130hd, slow and fast corners) and then
+`make flow` runs ORFS on the logic's RTL (flow/config.mk; sky130hd, slow and fast corners) and then
 flow/report.tcl on the final layout, which writes build/flow/report.txt, and flow/v2spice.py,
 which writes the final gate netlist build/flow/zeboc_sar.spice. The power and pd benches
 simulate the committed copy of that netlist, flow/zeboc_sar.spice (`make gates` writes it), so
@@ -30,7 +30,6 @@ and commit it).
 Simulates nothing; run time 0.37 s wall, 0.25 s CPU (`time python3 benches/flow_report.py`). The
 flow itself (`make flow`) takes about 7 minutes wall and 13 CPU-minutes (flow/config.mk).
 """
-import glob
 import os
 import re
 import sys
@@ -39,7 +38,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 REPORT = os.path.join(ROOT, "build", "flow", "report.txt")
 SYNTH_STAT = os.path.join(ROOT, "build", "flow", "reports", "sky130hd", "zeboc_sar", "base",
                           "synth_stat.txt")
-INPUTS = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + [
+INPUTS = [os.path.join(ROOT, "rtl", f) for f in ("zeboc_ckgate.sv", "zeboc_sar.sv")] + [
     os.path.join(ROOT, "flow", f) for f in ("config.mk", "constraint.sdc", "bind_ckgate.tcl",
                                             "cts_nets.tcl", "corners.mk", "report.tcl")]
 BUILT_GATES = os.path.join(ROOT, "build", "flow", "zeboc_sar.spice")

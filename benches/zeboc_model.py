@@ -106,8 +106,7 @@ def write_params(path, params):
 # ---- build ----------------------------------------------------------------------------------
 
 def _rtl():
-    d = os.path.join(ROOT, "rtl")
-    return sorted(os.path.join(d, f) for f in os.listdir(d) if f.endswith(".sv"))
+    return [os.path.join(ROOT, "rtl", f) for f in ("zeboc_ckgate.sv", "zeboc_sar.sv")]
 
 
 _CPU = {"build": 0.0}

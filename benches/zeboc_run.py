@@ -16,6 +16,7 @@ T_CLK = 62.5e-9                      # 16 MHz
 T_CONV = 16 * T_CLK                  # 1 MS/s
 UNITS = [480, 256, 136, 72, 40, 22, 12, 6, 4, 2, 1, 1]   # decision k = 0 .. 11
 NOMINAL_WORDS = [16 * u for u in UNITS]                   # Q10.4
+LOGIC_RTL = ["zeboc_ckgate.sv", "zeboc_sar.sv"]
 
 # The kit's models want ngspice's HSPICE-compatible reading, as signoff's own runs set it.
 SPICEINIT = """set num_threads=1
@@ -62,9 +63,13 @@ def words_param(words):
     return f"168'h{value:042x}"
 
 
+def logic_rtl():
+    """The product logic's sources (zeboc_trim.sv is a block of its own)."""
+    return [os.path.join(ROOT, "rtl", f) for f in LOGIC_RTL]
+
+
 def compile_logic(run_dir, words=NOMINAL_WORDS, trim_mode=0, name="zeboc_logic.vvp"):
-    rtl = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
-                 if f.endswith(".sv"))
+    rtl = logic_rtl()
     cmd = ["iverilog", "-g2012", "-o", os.path.join(run_dir, name),
            f"-Pzeboc_cosim.W={words_param(words)}", f"-Pzeboc_cosim.TRIM_MODE={trim_mode}",
            "-s", "zeboc_cosim", os.path.join(ROOT, "benches", "zeboc_cosim.sv")] + rtl

@@ -12,9 +12,9 @@ export DESIGN_NAME     = zeboc_sar
 export DESIGN_NICKNAME = zeboc_sar
 export PLATFORM        = sky130hd
 
-# The logic as written, every rtl/*.sv, read by yosys-slang (SystemVerilog: always_ff, always_latch,
-# generate blocks with labels).
-export VERILOG_FILES      = $(sort $(wildcard $(ZEBOC_ROOT)/rtl/*.sv))
+# The logic as written, read by yosys-slang (SystemVerilog: always_ff, always_latch, generate
+# blocks with labels). rtl/zeboc_trim.sv is a block of its own (flow/trim/).
+export VERILOG_FILES      = $(ZEBOC_ROOT)/rtl/zeboc_ckgate.sv $(ZEBOC_ROOT)/rtl/zeboc_sar.sv
 export SYNTH_HDL_FRONTEND = slang
 # zeboc_ckgate (a latch and an AND) is the function of sky130_fd_sc_hd__dlclkp with the same pins:
 # each instance is bound to that cell before flattening (one cell, clock-gating checks in STA).

@@ -1,16 +1,16 @@
 # flow.mk: make rules of the logic's gate netlist (included by the Makefile).
 #   make flow   ORFS (OpenROAD flow scripts, sky130hd, slow and fast corners; flow/config.mk)
-#               on rtl/*.sv in build/flow, then
+#               on rtl/zeboc_sar.sv and rtl/zeboc_ckgate.sv in build/flow, then
 #               build/flow/report.txt      slack, violations and cells of the final layout at
 #                                          each corner (flow/report.tcl; the bench `flow` prints it)
 #               build/flow/zeboc_sar.spice the final gate netlist on the kit's cell SPICE
 #                                          (flow/v2spice.py; the power and pd benches simulate it)
-# Everything reruns when rtl/*.sv or a file of the flow changes. The flow's wall and CPU time
+# Everything reruns when the logic's RTL or a file of the flow changes. The flow's wall and CPU time
 # go to build/flow/time.log (printed).
 include flow/corners.mk
 FLOW_WORK   := build/flow
 FLOW_RES    := $(FLOW_WORK)/results/sky130hd/zeboc_sar/base
-FLOW_INPUTS := $(wildcard rtl/*.sv) flow/config.mk flow/constraint.sdc flow/bind_ckgate.tcl \
+FLOW_INPUTS := rtl/zeboc_ckgate.sv rtl/zeboc_sar.sv flow/config.mk flow/constraint.sdc flow/bind_ckgate.tcl \
                flow/cts_nets.tcl flow/corners.mk
 KIT_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

@@ -23,7 +23,7 @@ if [ ! -f "$LIB" ]; then
 fi
 
 # The kit's lpflow isolation cells are not general logic; ORFS leaves them out too.
-if ! yosys -q -l "$OUT/yosys.log" -p "read_slang rtl/*.sv; synth -top zeboc_sar; \
+if ! yosys -q -l "$OUT/yosys.log" -p "read_slang rtl/zeboc_ckgate.sv rtl/zeboc_sar.sv; synth -top zeboc_sar; \
      dfflibmap -liberty $LIB; abc -liberty $LIB -dont_use sky130_fd_sc_hd__lpflow_*; \
      opt_clean; write_verilog -noattr $OUT/zeboc_sar_net.v; \
      tee -q -o $OUT/stat.json stat -json" >/dev/null 2>&1; then

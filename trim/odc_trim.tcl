@@ -5,18 +5,20 @@
 # sum_k w_k = 1032 and the last weight fixed at its nominal 1 (second review of the plan,
 # case 2), refines that with each code's half-bin term (same description, "The fit"), and
 # writes twelve Q10.4 words. It refuses a part, with a message on stderr, exit status 1 and no
-# words file, on every rule of architecture section 5 (design review, finding F9), and when the
-# fit is singular or does not settle.
+# words file, on every rule of architecture section 5 (design review, finding F9), when the
+# record is too short (finding R10), and when the fit is singular or does not settle.
 #
 # Usage: tclsh trim/odc_trim.tcl RECORD WORDS
-# Exit status: 0 words written; 1 refused; 2 usage error; 3 a fault of this script.
-# After a refusal or a fault, WORDS does not exist: an earlier file of that name is removed.
+# Exit status: 0 words written; 1 refused; 2 usage error; 3 a fault of this script; 4 WORDS
+# cannot be written (the caller's path or file system).
+# After exit status 1, 3 or 4, no words file WORDS exists: an earlier one is removed.
 
 set NOMINAL {480 256 136 72 40 22 12 6 4 2 1 1}
 set NDEC 12
 set SUM_W 1032.0          ;# sum of the twelve weights, fixed (gain)
 set DELTA_NOM 128.0       ;# +64 and -64 units of injection
 set DELTA_TOL 0.15        ;# delta within 128 +- 15 %
+set MIN_PAIRS 2000        ;# used pairs a record needs (the weight-1 word, design review R10)
 set MIN_FLIPS 100         ;# pairs with d+ != d- that each decision but the last needs
 set RESID_MAX 0.8         ;# residual rms limit, LSB
 set WORD_TOL 0.10         ;# each word but the last within +-10 % of 16 * nominal
@@ -26,20 +28,34 @@ set SETTLE 1e-6           ;# unit: the half-bin passes stop when no weight moves
 set MAX_PASSES 20         ;# half-bin passes allowed before the fit counts as unsettled
 
 proc refuse {msgs} {
-    global outfile
     foreach m $msgs { puts stderr "odc_trim: refused: $m" }
     puts stderr "odc_trim: no words written"
     remove_output
     exit 1
 }
 
+# The caller's path or file system, not the part and not this script: exit status 4.
+proc cannot_write {reason} {
+    global outfile
+    puts stderr "odc_trim: cannot write WORDS ($outfile): $reason"
+    puts stderr "odc_trim: no words written"
+    remove_output
+    exit 4
+}
+
+# A directory named WORDS is never removed. An earlier file that cannot be removed is reported
+# with exit status 4, since it still holds words that are not this part's.
 proc remove_output {} {
     global outfile
-    if {[info exists outfile] && [file exists $outfile]} {
-        file delete -- $outfile
-        puts stderr "odc_trim: removed the earlier $outfile"
+    if {![info exists outfile]} { return }
+    foreach path [list $outfile.tmp $outfile] {
+        if {![file exists $path] || [file isdirectory $path]} { continue }
+        if {[catch {file delete -- $path} err]} {
+            puts stderr "odc_trim: cannot remove the earlier $path, which is not this part's: $err"
+            exit 4
+        }
+        if {$path eq $outfile} { puts stderr "odc_trim: removed the earlier $outfile" }
     }
-    if {[info exists outfile] && [file exists $outfile.tmp]} { file delete -- $outfile.tmp }
 }
 
 # ---- record: every line must parse; the end line closes it (truncation check) ----------------
@@ -198,14 +214,17 @@ proc format_list {l} {
 }
 
 proc main {argv} {
-    global NOMINAL NDEC SUM_W DELTA_NOM DELTA_TOL MIN_FLIPS RESID_MAX WORD_TOL WORD_MAX SETTLE\
-        MAX_PASSES outfile
+    global NOMINAL NDEC SUM_W DELTA_NOM DELTA_TOL MIN_PAIRS MIN_FLIPS RESID_MAX WORD_TOL WORD_MAX\
+        SETTLE MAX_PASSES outfile
     if {[llength $argv] != 2} {
         puts stderr "usage: tclsh trim/odc_trim.tcl RECORD WORDS"
         exit 2
     }
     lassign $argv record outfile
     set last [expr {$NDEC - 1}]
+
+    # A directory named WORDS would receive the words inside it (file rename).
+    if {[file isdirectory $outfile]} { cannot_write "it is a directory" }
 
     set pairs [read_record $record]
     set total [llength $pairs]
@@ -232,6 +251,13 @@ proc main {argv} {
     puts "record $record: $total pairs, [expr {$total - $n}] dropped as saturated, $n used"
     if {$lo ne ""} { puts [format "ramp levels of the used pairs: %.4f to %.4f V" $lo $hi] }
 
+    # Record length. A shorter record leaves word 10 loose, and the rules below would blame the
+    # part for it (design review, finding R10): this refusal comes alone.
+    if {$n < $MIN_PAIRS} {
+        refuse [list "record too short: $n used pairs, at least $MIN_PAIRS needed ($total in\
+            the record, [expr {$total - $n}] dropped as saturated)"]
+    }
+
     # Pairs with d+ != d- for each decision.
     set flips [lrepeat $NDEC 0]
     foreach e $used {
@@ -249,7 +275,7 @@ proc main {argv} {
     if {[llength $few]} {
         refuse [list "too few pairs in which d+ and d- differ (fewer than $MIN_FLIPS):\
             [join $few {, }];\
-            no or too little injection, a dead group or a short record"]
+            no or too little injection, a dead group or too narrow a ramp"]
     }
     set msgs {}
 
@@ -366,14 +392,21 @@ proc main {argv} {
 
     # Words: written to a temporary file, renamed into place only when complete.
     set tmp $outfile.tmp
-    set f [open $tmp w]
-    puts $f "# generated by trim/odc_trim.tcl from $record: twelve Q10.4 weight words (16 * w),\
-        decision 0 (the 480 group) first; do not edit"
-    puts $f [format "# delta %.4f LSB, residual rms %.4f LSB, %d of %d pairs used"\
-        $delta $resid $n $total]
-    foreach wd $words { puts $f $wd }
-    close $f
-    file rename -force -- $tmp $outfile
+    set failed [catch {
+        set f [open $tmp w]
+        puts $f "# generated by trim/odc_trim.tcl from $record: twelve Q10.4 weight words\
+            (16 * w), decision 0 (the 480 group) first; do not edit"
+        puts $f [format "# delta %.4f LSB, residual rms %.4f LSB, %d of %d pairs used"\
+            $delta $resid $n $total]
+        foreach wd $words { puts $f $wd }
+        close $f
+        unset f
+        file rename -force -- $tmp $outfile
+    } err]
+    if {$failed} {
+        if {[info exists f]} { catch {close $f} }
+        cannot_write $err
+    }
     puts "words written to $outfile: $words"
 }
 

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """run_tests.py: the tests of the trim script trim/odc_trim.tcl (architecture, section 5; design
-review, finding F9; second review of the plan, case 2).
+review, findings F9 and R10; second review of the plan, case 2).
 
 Writes its records with gen_records.py (fixed seeds) to build/trim_tests/, runs the script on
 each, and prints one line a case ("pass" or "MISS", with what was seen), then "failures = N".
 Exits 0 when every case ran (whatever N is); exits 2 when a case could not run: tclsh missing,
-the script faulted (exit status other than 0 and 1) or refused without its refusal message.
+the script faulted (exit status other than 0 and 1, or other than 4 in the cases that expect 4)
+or refused without its refusal message.
 Run from anywhere: python3 trim/tests/run_tests.py
 """
 import os
@@ -62,6 +63,23 @@ def run_trim(name):
     elif os.path.exists(out):
         words = "left"
     return p.returncode, p.stdout, p.stderr, words
+
+
+def expect_cannot_write(name, rec_name, out):
+    """Exit status 4 with the script's message naming WORDS, no words file and no WORDS.tmp."""
+    rec = os.path.join(OUT, rec_name + ".rec")
+    p = subprocess.run(["tclsh", SCRIPT, rec, out], capture_output=True, text=True)
+    with open(os.path.join(OUT, name + ".log"), "w") as f:
+        f.write("exit status %d\n--- stdout\n%s--- stderr\n%s" % (p.returncode, p.stdout, p.stderr))
+    if p.returncode not in (0, 1, 4):
+        raise CannotRun("the script exited with status %d: %s" % (p.returncode, last(p.stderr)))
+    msgs = [l for l in p.stderr.splitlines() if l.startswith("odc_trim: cannot write WORDS")]
+    txt = "exit status %d: %s" % (p.returncode, "; ".join(msgs) or last(p.stderr))
+    if p.returncode != 4 or not msgs:
+        return False, txt + "; expected exit status 4 and 'odc_trim: cannot write WORDS'"
+    if os.path.isfile(out) or os.path.exists(out + ".tmp"):
+        return False, txt + "; but a words file is left"
+    return True, txt
 
 
 def last(text):
@@ -329,6 +347,35 @@ def main():
     gen.make_record(rec("dead_group"), w12, 64.0, 64.0, 0.19, 4000, seed=112,
                     title="case dead_group: the 22 group at weight 0")
     cases.append(("dead_group", lambda: expect_refusal("dead_group", "decision 5 (weight 22) in")))
+
+    # 13. A healthy record too short to determine the weight-1 word: as healthy_128_5 with 1000
+    #     held samples. Refused for its length, not as a bad part (design review, finding R10).
+    gen.make_record(rec("short_record"), NOM, 64.25, 64.25, 0.19, 1000, seed=113,
+                    title="case short_record: as healthy_128_5, 1000 held samples")
+    cases.append(("short_record", lambda: expect_refusal("short_record", "record too short")))
+
+    # 14. WORDS in a directory that does not exist: the caller's error, exit status 4.
+    missing = os.path.join(OUT, "no_such_directory")
+    if os.path.isdir(missing):
+        shutil.rmtree(missing)
+    cases.append(("unwritable_words",
+                  lambda: expect_cannot_write("unwritable_words", "healthy_128_5",
+                                              os.path.join(missing, "healthy_128_5.words"))))
+
+    # 15. WORDS names an existing directory: exit status 4, nothing written into it.
+    words_dir = os.path.join(OUT, "words_is_directory")
+    if os.path.isdir(words_dir):
+        shutil.rmtree(words_dir)
+    os.makedirs(words_dir)
+
+    def c_words_dir():
+        ok, txt = expect_cannot_write("words_is_directory", "healthy_128_5", words_dir)
+        inside = os.listdir(words_dir) if os.path.isdir(words_dir) else None
+        if inside != []:
+            return False, txt + "; the directory is %s" % (
+                "gone" if inside is None else "no longer empty: %s" % inside)
+        return ok, txt + ", the directory left empty"
+    cases.append(("words_is_directory", c_words_dir))
 
     failures = 0
     errors = 0

@@ -11,16 +11,24 @@ W[167:0]. It refuses a part that fails any rule below, with a message and no wor
 
     tclsh trim/odc_trim.tcl RECORD WORDS
 
+The exit status tells the caller whose the outcome is: the part's (1), the caller's (2 and 4) or
+the script's (3).
+
 | exit status | meaning |
 |---|---|
 | 0 | twelve words written to WORDS |
 | 1 | refused: one line `odc_trim: refused: ...` on stderr for each rule that failed, then `odc_trim: no words written` |
 | 2 | usage error (not two arguments) |
 | 3 | a fault of the script itself (`odc_trim: fault of the script ...` and the Tcl trace on stderr) |
+| 4 | WORDS cannot be written (`odc_trim: cannot write WORDS (PATH): REASON`, then `odc_trim: no words written`): WORDS names a directory, or opening, writing, closing or renaming the words file failed, as in a missing or read-only directory. An input/output error of the caller, not a fault of the part or of the script |
 
-After exit status 1 or 3, WORDS does not exist: a file of that name left by an earlier run is
-removed (and stderr says so), so stale words are never taken for this part's. The words are
-written to WORDS.tmp and renamed to WORDS only when complete.
+After exit status 1, 3 or 4, no words file WORDS exists: a file of that name left by an earlier
+run is removed (and stderr says so), so stale words are never taken for this part's. A directory
+named WORDS is left alone. An earlier file that cannot be removed (a read-only location) is the
+one exception: stderr says `odc_trim: cannot remove the earlier PATH, which is not this part's:
+REASON`, and the exit status is 4. The words are written to WORDS.tmp and renamed to WORDS only
+when complete; a directory named WORDS is caught before the record is read, any other write error
+when the words are written.
 
 ## The record
 
@@ -87,13 +95,16 @@ its word for decision 8 came out 0.110 unit low; with the half-bin passes, 0.048
 
 ## Refusal rules
 
-In the order applied. The record rules stop at the first failure; the pair rule stops before any
-solving; the rules on the fit are all checked and all that fail are reported.
+In the order applied. The record rules and the length rule stop at the first failure; the pair
+rule stops before any solving; the rules on the fit are all checked and all that fail are
+reported. The length rule reports alone: the fit of a shorter record says too little about the
+part, and its messages would blame the part for the record's length.
 
 | rule | limit | catches |
 |---|---|---|
 | record unreadable, empty, not ending in a line feed, a line of no kind above, a line after the end line, no end line, or N not the number of data lines | | a truncated or damaged record |
-| pairs in which d+_k != d-_k, each decision k = 0 .. 10 (after the saturation drop) | at least 100 | no or too little injection, a dead group, a short record. The tests' accepted records (4000 samples) give 360 or more for every decision but the last; no injection gives 1 for decision 0 |
+| used pairs (after the saturation drop) | at least 2000 | a record too short to determine the weight-1 word (below); the model bench's records hold 4000 |
+| pairs in which d+_k != d-_k, each decision k = 0 .. 10 (after the saturation drop) | at least 100 | no or too little injection, a dead group, too narrow a ramp. The tests' accepted records (4000 samples) give 360 or more for every decision but the last; no injection gives 1 for decision 0 |
 | the least-squares system singular (a pivot below 1e-9 of the largest entry) | | pairs that do not determine the weights |
 | the half-bin passes do not settle | 20 passes, 1e-6 unit | an undecided fit |
 | delta < 0 | | a flipped offset sign (+ and - injection swapped) |
@@ -133,13 +144,16 @@ trim/tests/gen_records.py models an ideal differential sub-binary SAR in units (
 of differential input): trial k takes the part's real w_k off the residue and keeps it while the
 residue plus the comparator's noise (gaussian, drawn for each decision) is >= 0; the sampled
 state puts 0 V at the sum of the true 480, 22, 12 and 2 groups; each held sample of a slow linear
-ramp (4000 samples over +-0.7 V, about +-417 units) is converted with +inj and -inj units added.
-Seeds are fixed. The runner writes the records to build/trim_tests/ (not committed), runs the
-script on each (a stale words file is put in place first: a refusal must remove it), prints one
-line a case, `pass` or `MISS` with what was seen, and `failures = N`. It exits 2 when a case
-could not run (tclsh missing, the script faulted, or exit status 1 without a refusal message),
-else 0; the figure is the verdict. A refused case passes only if the rule expected is among the
-messages.
+ramp (4000 samples over +-0.7 V, about +-417 units, unless the case says otherwise) is converted
+with +inj and -inj units added. Seeds are fixed. The runner writes the records to
+build/trim_tests/ (not committed), runs the script on each (a stale words file is put in place
+first: a refusal must remove it), prints one line a case, `pass` or `MISS` with what was seen,
+and `failures = N`. It exits 2 when a case could not run (tclsh missing, the script faulted, an
+exit status other than 0 and 1 where a verdict on the part is expected, or exit status 1 without
+a refusal message), else 0; the figure is the verdict. A refused case passes only if the rule
+expected is among the messages.
+
+The cases are listed in the order run, with their records and the outcome each must give.
 
 | case | record | expected |
 |---|---|---|
@@ -158,6 +172,9 @@ messages.
 | word_out_of_range | the 72 group at 80 (+11 %), the 480 group at 472 | refused: word 3 outside +-10 % |
 | noisy | nominal weights, noise 1.0 LSB rms | refused: residual rms |
 | dead_group | the 22 group at weight 0 | refused: too few pairs (decision 5) |
+| short_record | as healthy_128_5 with 1000 held samples (seed 113) | refused: record too short (design review, finding R10) |
+| unwritable_words | healthy_128_5's record, WORDS in a directory that does not exist | exit status 4, `odc_trim: cannot write WORDS`, no WORDS and no WORDS.tmp |
+| words_is_directory | healthy_128_5's record, WORDS an existing empty directory | exit status 4, `odc_trim: cannot write WORDS`, the directory left empty |
 
 The sign-off bench trim_tests runs the same command (signoff/zeboc.toml), judged by the project
 row trim_tests (failures at most 0). The planted fault tests/faults/trim_drops_truncation_check.patch
