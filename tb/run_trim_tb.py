@@ -5,7 +5,7 @@
 """Engine bench of zeboc_trim (architecture section 8; design review E1, E2).
 
 Records come from trim/tests/gen_records.py (synthetic parts, fixed seeds) and are written to
-build/trim_tb/. Each is fed to the engine under Verilator (tb/zeboc_trim_tb.sv, learn mode) with
+build/trim_tb/ (under signoff, to trim_tb/ in the run folder). Each is fed to the engine under Verilator (tb/zeboc_trim_tb.sv, learn mode) with
 the logic's trim-mode timing, replayed from its start until the engine has used 32768 pairs.
 
 Cases:
@@ -376,7 +376,10 @@ def learn(exe, out, name, samples, pd_at=0):
 # ---------------------------------------------------------------------------------------------
 def main():
     ap = argparse.ArgumentParser(description="engine bench of zeboc_trim")
-    ap.add_argument("--out", default=os.path.join(ROOT, "build", "trim_tb"))
+    # Under signoff, its run folder: two runs at once never share a build
+    default = (os.path.join(os.environ["SIGNOFF_DIR"], "trim_tb") if os.environ.get("SIGNOFF_DIR")
+               else os.path.join(ROOT, "build", "trim_tb"))
+    ap.add_argument("--out", default=default)
     out = os.path.abspath(ap.parse_args().out)
     os.makedirs(out, exist_ok=True)
     for tool in ("verilator", "iverilog", "vvp", "tclsh"):
