@@ -198,6 +198,31 @@ with the clock running, at ff_hot: 1.308 uA (logic 0.812, analog 0.496, VREFP 0.
 Walden figure of merit P / (2^ENOB fs) at tt (ENOB 9.722, the model after trim) is 76.6 fJ/step
 with the reference's power, 64.9 fJ/step from VDD alone.
 
+### Trim search on chip (engine bench)
+
+zeboc_trim (rtl/zeboc_trim.sv, architecture section 8) learns the twelve words from the trim
+mode's codes by LMS over exactly 32768 used pairs and refuses a part by the trim script's rules.
+It is not yet on the macro: its hard block on VDDT and its pins VDDT, LEARN, WL, TDONE and TFAIL
+are still to come. Its engine bench (`make trim_tb`, the bench trim_tb) feeds it records from the
+trim tests' generator in Verilator. The table gives its figures from `signoff sim
+signoff/zeboc.toml trim_tb -j 8` on the tree of commit c81151a (the clean-clone run of 43927d8
+stopped in the bench's build: Design failures, note 33).
+
+| figure | value | row |
+|---|---|---|
+| self-checks failed (learn length, freeze, bit-exact reference, refusals as the script, PD restart, no unknown output after PD) | 0 | trim_engine, at most 0 |
+| words 0 to 9 against the true weights, records the script accepts | 0.0625 unit | trim_engine_words, at most 0.1 |
+| word 10 against its true weight, same records | 0.0456 unit | trim_engine_word10, at most 0.05 |
+| engine against the script's words, same records | 0.0625 unit (one word step) | |
+| forty parts (weights within 1.5 %, 0.3 LSB of comparator noise): refused | 0 | stretch |
+| forty parts: words against the true weights, largest | 0.0908 unit | |
+| forty parts: word 10, largest | 0.0733 unit | stretch, 0.05 (missed) |
+
+The step size falls from 2^-4 to 2^-13 in a gear over the learn. The arithmetic keeps 16 fraction
+bits, rounds its shifts and saturates. Synthesis gives 613 flip-flops and 4256 kit cells (the
+Yosys recipe of tb/synth_check.sh on rtl/zeboc_trim.sv, run outside CI on the tree of 43927d8),
+against the roughly 400 flip-flops that the architecture estimates.
+
 ## Layout
 
 Every leaf of the analog core is drawn, one flat Magic Tcl script a leaf (layout/) on the kit's

@@ -515,3 +515,35 @@ each group's weight error from wiring, limit 0.05 unit, F10) on each version of 
   threshold.
 - Fix: none needed, since every row stays met (numerics within 0.1 LSB, sfdr above its 70 dB
   stretch limit).
+
+## 31. The logic's flow and model read every file in rtl/
+- Symptom: with rtl/zeboc_trim.sv added, tb/synth_check.sh counted 382 cells for zeboc_sar
+  against 371 (`sh tb/synth_check.sh` with and without the file, in two copies of the tree).
+- Cause: flow/config.mk, flow/flow.mk, tb/synth_check.sh, the model's build and the d_cosim
+  compile took rtl/*.sv, so the engine's source went into the logic's synthesis.
+- Fix: they list the logic's two files by name (benches/zeboc_run.py, LOGIC_RTL). synth_check
+  gives 371 again, and `make flow` rebuilt flow/zeboc_sar.spice byte for byte.
+
+## 32. The engine's first gears missed the words or refused a part
+- Symptom: with the step size stepped down from 8192 pairs before the end, the engine left the
+  trim tests' +-4 % part ("weights") 0.119 unit off. With the plan's literal reading (m = 4 for
+  24576 pairs, then stepping), one of the forty generated parts at 0.3 LSB of noise was refused.
+  Both came from the engine bench's bit-exact reference model run with those gear tables.
+- Cause: the slowest direction of the error (mostly w0 and w1) needs many pairs at m = 4 to 7 to
+  settle, and the first gear gave it too few. Why the literal reading refused a part was not
+  traced.
+- Fix: m = 4, 5, 6 and 7 for 8192, 4096, 4096 and 4096 pairs, then 8 and 9 for 2048 each, then
+  12 and 13 for 4096 each (rtl/zeboc_trim.sv). The engine bench gives 0.0625 unit against the true
+  weights on the accepted records and refuses none of the forty parts. Word 10 on those parts is
+  still up to 0.073 unit off against E1's 0.05 (signoff/pending, E1).
+
+## 33. Two runs of the engine bench built in one folder
+- Symptom: in the clean-clone run of 43927d8 the bench trim_tb stopped in its Verilator build
+  ("opening dependency file verilated_threads.d: No such file or directory"), so its three rows
+  and two goals had no value and the planted fault had nothing to catch. `signoff sim` at tt
+  alone had passed.
+- Cause: the two stretch rows on the bench named no corners, so signoff ran it at every corner,
+  side by side. Every run built in build/trim_tb and removed the others' build.
+- Fix: the stretch rows run at tt, as the bench's other rows do. Under signoff the bench builds in
+  its own run folder. `signoff sim signoff/zeboc.toml trim_tb -j 8` at every row's corners then
+  passes.

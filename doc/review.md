@@ -3,9 +3,9 @@
 Each finding of the design review of the plan (F1 to F12, "ZEBOC design review of the plan"), each
 case of the second review of the plan ("Cases from a second review of the plan", cases 1 and 2;
 "Second review of the plan: cases that held") and each finding of the review of the first cut
-(R3 to R6, "Review of the first cut") and of the review of the finished brief (R7, R8, R11 and
-E3; R9, R10, E1 and E2 concern the trim search on chip, which is not built yet and stands on
-signoff/pending) with the test or run that shows it and its status. "Built" means the
+(R3 to R6, "Review of the first cut") and of the review of the finished brief (R7, R8, R10, R11,
+E1 and E3; R9 and E2 concern the parts of the trim search on chip that are not built yet and
+stand on signoff/pending, as does the rest of E1) with the test or run that shows it and its status. "Built" means the
 test or run exists and runs in `make test`; a figure it gives is in the README's table with its
 run. "Pending" means the part that brings the test is not built yet; its row is in
 signoff/pending.
@@ -20,7 +20,7 @@ signoff/pending.
 | F6 | transmission-gate dead band and Ron variation at ss_cold | track bench: rows step_err (0.25 LSB) and sampler_sfdr (72 dB) at all four corners | built; met since the bootstrapped gate (R3) |
 | F7 | power-down not a defined reset; runt clock | wake bench (PD mid-conversion, PD in the VALID cycle, input changed in PD, releases at odd phases); sar_tb from random initial states; planted fault pd_keeps_done (power-down no longer clears the whole-conversion flag), caught by sar_logic (513 failures in sar_tb), and by wake_error in every CI run that aimed it there, the last on commit 2126be6 | built |
 | F8 | plain pfet pull-up near threshold at ss_cold | dac_settle at ss_cold and ss_hot, every group, both directions, on the extracted array | built |
-| F9 | trim script refused too little | trim tests (bench trim_tests, row trim_tests, 19 cases: synthetic weights, flipped sign, truncated record, no and half injection, and more); a planted fault drops the truncation check; sar_tb checks the trim mode (both conversions' DAC word sequences, XA and XB in every cycle, POL, power-down in either half) and a planted fault flips the ODC polarity (odc_polarity_flipped, caught by sar_logic); bench odc_levels converts four ramp levels in trim mode on transistors at tt and ss_cold against the model's D+ - D- (row odc_delta_err, 2 LSB); the offset halves inject 127.5 units (P's half A has 63 units), so the trim script determines the weight-1 word (Design failures, note 19) | built |
+| F9 | trim script refused too little | trim tests (bench trim_tests, row trim_tests, 22 cases: synthetic weights, flipped sign, truncated record, no and half injection, and more); a planted fault drops the truncation check; sar_tb checks the trim mode (both conversions' DAC word sequences, XA and XB in every cycle, POL, power-down in either half) and a planted fault flips the ODC polarity (odc_polarity_flipped, caught by sar_logic); bench odc_levels converts four ramp levels in trim mode on transistors at tt and ss_cold against the model's D+ - D- (row odc_delta_err, 2 LSB); the offset halves inject 127.5 units (P's half A has 63 units), so the trim script determines the weight-1 word (Design failures, note 19) | built |
 | F10 | SNDR budget open at hot corners | row cmp_noise_budget (0.3 mV at tt, ss_hot, ff_hot); row wiring_err of signoff/cdac.toml (0.05 unit); the model bench prints the comparator and sampling noise it uses at each corner and draw (cmp_noise_mv, samp_noise_mv, from .noise on zeboc_core) | built |
 | F11 | logic size cap left no power-down margin | row pd_current: the pd bench runs the logic's gate netlist from the flow (ORFS, flow/) on the kit's cell SPICE with zeboc_core, clock running; the flow bench prints the cell count (row logic_cells, 350), slack and violations (rows logic_setup, logic_hold, logic_violations); the power bench shows the gates converting (rows logic_converts, logic_converts_warmup, logic_valid_count) | built; pd_current met (figure in the README with its run); logic_cells missed, 408 against 350 after three attempts (Design failures, note 20; signoff/pending) |
 | F12 | CI run time near its limit | .ci/run prints the whole run's wall and CPU time and each bench's wall time (tools/timed.py); each bench states its simulated length in its header; adc_ramp and wake run at a 0.5 ns maximum step, wake_long's step follows the truncation error (before and after in their headers); power has one warm-up and one measured conversion (minutes = 45) | built; the whole run's time is in the README with its run (Design failures, note 22) |
@@ -34,3 +34,5 @@ signoff/pending.
 | R8 | the logic's timing had no 5 % derate and a thin hold slack | set_timing_derate -early 0.95 and -late 1.05 in flow/constraint.sdc (written into the flow's final SDC, which the report reads), HOLD_SLACK_MARGIN 0.15 ns in flow/config.mk; rows logic_setup, logic_hold, logic_violations (now locked) on the flow bench | built: setup 4.04 ns, hold 0.146 ns, no violations, 416 cells in the clean-clone run of acc03c4 |
 | R11 | device bypass moved a moving input's conversion | bypass dropped from the whole-converter decks (zeboc_run.deck_head, power, pd) and the harmonics deck; bench numerics: 16 open-loop conversions of a 437.5 kHz -1 dBFS sine on zeboc_core at the benches' settings against reltol 1e-5 without bypass, the largest difference of the top-plate difference at the sample and before each decision, project row numerics at 0.1 LSB (tt); with bypass the same bench reads 0.108 to 0.125 LSB (Design failures, note 27) | built: row met, 0.034 LSB in the clean-clone run of acc03c4 |
 | E3 | CI time over its budget, and .ci/run counted two verdicts | .ci/run expects one SIGNOFF verdict a configuration (every signoff/*.toml but the lock); CPU time measured side by side with the code before the change, in one session, on clean clones with an empty HOME (/usr/bin/time on all of .ci/run) | met: 186.9 CPU-minutes and 36.2 minutes wall for 7a9ed3c against 234.5 and 39.9 for e0a9b81 in one session (0.80 times; README, Run time); shared parameter decks and the committed gate netlist (Design failures, note 29); one verdict a configuration in that run |
+| R10 | a record too short for the weight-1 word was refused as if the part were bad | trim_tests: short_record (a healthy record of 1000 held samples) refused as "record too short: 1000 used pairs, at least 2000 needed"; unwritable_words and words_is_directory give exit status 4 with their own message (trim/README.md, exit status and refusal rules); trim/tests/scan_length.py measures the length a healthy record needs | built: trim_tests in `make test`, failures 0 in the clean-clone run of 43927d8 |
+| E1 | word 10 carries all the learned words' noise, and a coarse gear refuses healthy parts | engine bench trim_tb (rtl/zeboc_trim.sv in Verilator on generated records, against the script and the true weights, and against a bit-exact reference of its arithmetic): rows trim_engine (failures 0), trim_engine_words (0.1 unit), trim_engine_word10 (0.05 unit); stretch rows trim_engine_refused (of forty parts at 0.3 LSB of noise) and trim_engine_parts_word10; planted fault trim_engine_sign_flipped | partly built: the engine and its bench; word 10 on the forty parts is 0.073 unit against 0.05 (`signoff sim signoff/zeboc.toml trim_tb -j 8` on the tree of c81151a; Design failures, note 33), and the model's learns at every corner and draw are not built (signoff/pending, E1; Design failures, note 32) |

@@ -123,6 +123,34 @@ between 128 and 129, 0.5 LSB rms before any noise) plus the permitted comparator
 tests' records it accepts 0.30 LSB rms of comparator noise (the specification's 0.5 mV) at 0.49
 LSB of residual and refuses 1.0 LSB rms at 1.05.
 
+The minimum of 2000 used pairs was measured on the tests' generator with
+`python3 trim/tests/scan_length.py` (about an hour on one core). For each count of held samples it
+writes 444 healthy records over +-0.7 V (nominal weights and five parts within +-4 % of nominal;
+delta 127.5 and 128.5; comparator noise 0, 0.09, 0.19 and 0.30 LSB rms, twelve seeds for each
+noisy setting; a comparator offset within +-3 units) and runs the script on them with the minimum
+lowered to 1. The table gives, for the 432 noisy records of each count, the refusals and the
+error of the fitted w_10 against its true value (words 15 to 17, the ones accepted, hold w_10
+from 0.906 to 1.094).
+
+| used pairs | noisy records refused | largest w_10 error (unit) | standard deviation of the w_10 error at 0.30 LSB (unit) |
+|---|---|---|---|
+| 500 | 432, all by the pair-count rule (decision 0 differs in 76 or 77 pairs) | | |
+| 750 | 27 | 0.139 | 0.049 |
+| 1000 | 9 | 0.176 | 0.042 |
+| 1250 | 5 | 0.116 | 0.041 |
+| 1500 | 2 | 0.114 | 0.036 |
+| 1750 | 0 | 0.095 | 0.035 |
+| 2000 | 0 | 0.093 | 0.035 |
+| 2500 | 1 | 0.113 | 0.032 |
+| 3000 | 0 | 0.081 | 0.027 |
+| 4000 | 1 | 0.099 | 0.026 |
+
+From 750 pairs up every refusal is word 10's. Below 1750 pairs the refusals grow as the record
+shortens; from 1750 up they stay at the 0 or 1 in 432 that 4000 pairs give too, which comes from
+the narrow window of word 10, not from the length ("Limits of the method"). 2000 sits one step
+above the first count at that floor, and at half the 4000 held samples of the model bench's
+records, so such a record may drop up to half its pairs as saturated and still pass.
+
 ## Output
 
 WORDS, text, LF line ends: a first comment line
@@ -195,6 +223,11 @@ removes the end-line requirement; the tests must then fail.
   was 0.649 LSB at 0.5 LSB rms of noise, 0.734 at 0.6 (accepted) and 0.813 at 0.7 (refused, word
   10 at 18 refused too), against the specification's 0.5 mV (0.30 LSB). The comparator's noise
   is held by its own rows (cmp_noise, cmp_noise_budget).
+- Word 10's window (words 15 to 17: w_10 from 0.906 to 1.094) is narrow for the fit even on 4000
+  pairs. In the length scan ("Refusal rules") 1 of 432 healthy noisy records was refused for word
+  10 at 2500 pairs and 1 at 4000, both at 0.30 LSB rms, and one noiseless part (weights within
+  +-4 %, seed 5, true w_10 0.998, delta 128.5) was refused at every count from 2000 to 4000, its
+  w_10 fitted at 0.895 to 0.904. The minimum of used pairs does not change this.
 
 ## Runs
 
@@ -212,3 +245,15 @@ against 131.840, residual 0.419 LSB; transfer, 0.2873 LSB rms trimmed against 0.
 true weights and 4.7575 with nominal words (0.037 LSB added); healthy_128_5, largest word error
 +0.062 unit, residual 0.448 LSB; noiseless_nominal, residual 0.500 LSB, the last decision
 differing in no pair; saturated, 643 pairs dropped, largest word error -0.048 unit.
+
+With the length rule and exit status 4 (design review, finding R10), the tests were run in the
+project's work tree on the trim script and runner of commit 43927d8, and by the bench trim_tests
+in the clean-clone run of that commit. The figures above did not move.
+
+| command | result |
+|---|---|
+| `python3 trim/tests/run_tests.py` | failures = 0, all 22 cases pass; about 22 s |
+| the trim folder copied to /tmp, `patch -p1 < tests/faults/trim_drops_truncation_check.patch`, then the runner | failures = 1: truncated_at_line MISS (refused as too short, 1999 used pairs, not for the missing end line) |
+
+With the planted fault, the length rule now refuses truncated_at_line's record (half of the 4000
+pairs) before the fit, so the case misses on the rule expected rather than on accepted words.
