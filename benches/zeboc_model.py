@@ -1,6 +1,9 @@
+# ---------------------------------------------------------------------------------------------
+# zeboc_model.py: model build, runs and code analysis
+# ---------------------------------------------------------------------------------------------
 """zeboc_model: the ZEBOC model for the benches: the product logic zeboc_sar with the real-number
-core zeboc_core_rnm (architecture, sections 1 and 5), built and run under model/zeboc_model_tb.sv,
-and the analysis of its codes.
+core zeboc_core_rnm (architecture, sections 1 and 5) and the trim engine zeboc_trim (section 8),
+built and run under model/zeboc_model_tb.sv, and the analysis of its codes.
 
 Runs (each in a run folder; the files of a run are named by its tag there):
   run_levels(run_dir, params, words, levels, noise=False, trim_mode=0) -> DOUT codes
@@ -8,6 +11,8 @@ Runs (each in a run folder; the files of a run are named by its tag there):
   odc_record(run_dir, params, path, seed=None) -> pairs: the trim ramp (+-0.7 V, 4000 held
       samples, TRIM = 1) written as the trim script's record (trim/README.md, "The record")
   trim(run_dir, record, words_path=None) -> twelve words, from tclsh trim/odc_trim.tcl
+  learn(run_dir, params, seed=None) -> the trim engine's words and TFAIL: trim mode with
+      LEARN = 1 on a triangle over +-0.7 V (16 sweeps) until TDONE, 32768 used pairs
   sine(run_dir, params, words, noise=True) -> 4096 codes of the -1 dBFS, 2007-cycle sine
   density(run_dir, params, words, hits=64, noise=True) -> codes of a ramp beyond the range
 Analysis (numpy): sndr_db, sfdr_db, enob (coherent sine, no window), dnl_lsb, inl_lsb (code
@@ -26,15 +31,18 @@ an edge and the asynchronous reset of the logic acts, as in Icarus.
 Measured (python3 benches/zeboc_model.py selftest, one thread, the machine shared):
   Verilator 5.046: build 20 s of CPU once (a build is named by a hash of its sources, in the run
   folder or in configure(build_dir=...)), then about 40 us of CPU a conversion: 0.2 s the sine,
-  0.4 s the trim ramp (8000 codes), 3 s the code-density ramp (70 272 codes).
+  0.4 s the trim ramp (8000 codes), 3 s the code-density ramp (70 272 codes), 2.9 s the
+  learn (65 572 codes, the engine included).
   Icarus 13: no build to speak of, about 1.6 ms a conversion: 6.3 s the sine, 13.7 s the trim
   ramp, 106 to 118 s the code-density ramp.
 
 Run alone: python3 benches/zeboc_model.py selftest [--dir DIR] [--sim verilator|icarus]: the
 Python cross-check; nominal and +-3 %-perturbed weights, untrimmed, trimmed through the real
-trim mode and the trim script, and with ideal words; CPU times. Exits 1 when the cross-check
-finds a difference. `sweep` (same options): trimmed and ideal-word SNDR, SFDR, DNL and INL with
-weights off by +-0.5, +-1 and +-3 %.
+trim mode and the trim script, and with ideal words; the learn on the perturbed part, its words
+against the true weights and against a bit-exact reference of the engine fed the codes that the
+model wrote (tb/run_trim_tb.py); CPU times. Exits 1 when a cross-check finds a difference.
+`sweep` (same options): trimmed and ideal-word SNDR, SFDR, DNL and INL with weights off by
++-0.5, +-1 and +-3 %.
 `build --dir build/model` makes the build that the benches share (make model; the benches
 call configure(build_dir=build/model) and build there themselves if make has not).
 """
@@ -66,6 +74,18 @@ SIM = "verilator"
 SINE_N, SINE_CYCLES, SINE_AMP = 4096, 2007, 0.713
 T_SAMPLE = zr.T_CONV                # 1 us in normal mode
 TRIM_N, TRIM_VMAX = 4000, 0.7
+
+# The learn (architecture, section 8): a triangle over +-0.7 V, 16 sweeps in 32768 held samples.
+# Its period is an eighth of a sample longer than 4096 samples, so that the eight periods' held
+# levels interleave instead of repeating. LEARN_N leaves room for saturated pairs, which the
+# engine skips; the run ends LEARN_AFTER held samples after TDONE.
+LEARN_PAIRS = 32768
+LEARN_VMAX = 0.7
+LEARN_PERIOD = 4096.125             # held samples a period
+LEARN_FIN = 1.0 / (LEARN_PERIOD * 2 * zr.T_CONV)
+LEARN_N = 40960
+LEARN_AFTER = 16
+LEARN_LATENCY = 64                  # rising edges, the 32768th used pair to TDONE
 
 SOURCES = [os.path.join(ROOT, "model", "zeboc_model_tb.sv"),
            os.path.join(ROOT, "model", "zeboc_core_rnm.sv")]
@@ -106,7 +126,8 @@ def write_params(path, params):
 # ---- build ----------------------------------------------------------------------------------
 
 def _rtl():
-    return [os.path.join(ROOT, "rtl", f) for f in ("zeboc_ckgate.sv", "zeboc_sar.sv")]
+    return [os.path.join(ROOT, "rtl", f) for f in ("zeboc_ckgate.sv", "zeboc_sar.sv",
+                                                   "zeboc_trim.sv")]
 
 
 _CPU = {"build": 0.0}
@@ -128,17 +149,19 @@ def configure(sim=None, build_dir=None):
     _BUILD_DIR[0] = build_dir
 
 
-def _build_cmd(sim, bdir):
+def _build_cmd(sim, bdir, trace=False):
+    # trace: the build that can write the engine's state (+trace=FILE), for inspection only
+    define = ["-DZEBOC_MODEL_TRACE"] if trace else []
     if sim == "icarus":
         return ["iverilog", "-g2012", "-o", os.path.join(bdir, "zeboc_model.vvp"),
-                "-s", "zeboc_model_tb"] + SOURCES + _rtl()
+                "-s", "zeboc_model_tb"] + define + SOURCES + _rtl()
     if sim == "verilator":
         # --x-initial-edge: PD's rise from X at time 0 is an edge (see the module docstring).
         # One build job: one thread a run. C++ at -O1: builds in 20 s instead of 25 s (-Os) and
         # runs a conversion in 40 us instead of 47 us.
         return ["verilator", "--binary", "--timing", "--x-initial-edge", "--build-jobs", "1",
                 "-Wno-fatal", "-Wno-ZERODLY", "-CFLAGS", "-O1", "--top-module", "zeboc_model_tb",
-                "-Mdir", bdir, "-o", "zeboc_model"] + SOURCES + _rtl()
+                "-Mdir", bdir, "-o", "zeboc_model"] + define + SOURCES + _rtl()
     zr.die(f"unknown simulator {sim}: verilator or icarus")
 
 
@@ -148,12 +171,12 @@ def _run_cmd(sim, bdir):
     return [os.path.join(bdir, "zeboc_model")]
 
 
-def build(run_dir, sim=None):
+def build(run_dir, sim=None, trace=False):
     """Compile the model (once for given sources, tool and flags); return the command to run."""
     sim = sim or SIM
     base = os.path.abspath(_BUILD_DIR[0] or run_dir)
     os.makedirs(base, exist_ok=True)
-    h = hashlib.sha256(" ".join(_build_cmd(sim, "BDIR")).encode())
+    h = hashlib.sha256(" ".join(_build_cmd(sim, "BDIR", trace)).encode())
     for f in SOURCES + _rtl():
         h.update(f.encode() + b"\0" + open(f, "rb").read() + b"\0")
     bdir = os.path.join(base, f"zeboc_model_{sim}_{h.hexdigest()[:12]}")
@@ -162,7 +185,7 @@ def build(run_dir, sim=None):
         return run
     tmp = f"{bdir}.tmp{os.getpid()}"
     os.makedirs(tmp, exist_ok=True)
-    cmd = _build_cmd(sim, tmp)
+    cmd = _build_cmd(sim, tmp, trace)
     t0 = _child_cpu()
     try:
         res = subprocess.run(cmd, capture_output=True, text=True, cwd=tmp)
@@ -191,20 +214,32 @@ def words_hex(words):
 
 
 LINE_RE = re.compile(r"^(\S+) (\S+) (\d+) ([0-9a-fA-F]{3}) ([01])$")
+TDONE_RE = re.compile(r"^tdone (\S+) (\d+) ([01]) ([0-9a-fA-F]{42})$")
+FROZEN_RE = re.compile(r"^frozen ([01])$")
 RUNS = []     # (tag, conversions, simulated s, CPU s) of every run, for the timings
 
 
 def convert(run_dir, params, words, src, trim_mode=0, tag="model", sim=None):
     """Run the model; return one dict a VALID: t_sample (s), vin (V), dout, d (12 bits, decision
-    0 the MSB), pol. src is ("levels", [v, ...]), ("ramp", v0, v1, n) or ("sine", amp, fin, n)."""
+    0 the MSB), pol. src is ("levels", [v, ...]), ("ramp", v0, v1, n), ("sine", amp, fin, n)
+    or ("triangle", amp, fin, n). LEARN is 0: the engine stays idle."""
+    return _simulate(run_dir, params, words, src, trim_mode, False, tag, sim)[0]
+
+
+def _simulate(run_dir, params, words, src, trim_mode, learn_mode, tag, sim, extra=(),
+              trace=False):
+    """One model run: the codes (as convert) and the learn's lines (tdone, frozen; None in
+    normal runs). In learn mode src's n is the most held samples the run may take; trace runs
+    the build that can write the engine's state."""
     os.makedirs(run_dir, exist_ok=True)
-    run = build(run_dir, sim)
+    run = build(run_dir, sim, trace)
     pfile = os.path.join(run_dir, f"{tag}.params")
     out = os.path.join(run_dir, f"{tag}.codes")
     write_params(pfile, params)
     args = [f"+rnm_params={pfile}", f"+W={words_hex(words)}", f"+trim={int(trim_mode)}",
+            f"+learn={int(bool(learn_mode))}",
             f"+vrefp={params.get('vrefp', 1.0)!r}", f"+vrefn={params.get('vrefn', 0.0)!r}",
-            f"+cm={CM!r}", f"+out={out}"]
+            f"+cm={CM!r}", f"+out={out}"] + list(extra)
     if src[0] == "levels":
         lfile = os.path.join(run_dir, f"{tag}.levels")
         with open(lfile, "w") as fh:
@@ -215,8 +250,8 @@ def convert(run_dir, params, words, src, trim_mode=0, tag="model", sim=None):
         args += ["+src=ramp", f"+v0={float(src[1])!r}", f"+v1={float(src[2])!r}",
                  f"+n={int(src[3])}"]
         n = int(src[3])
-    elif src[0] == "sine":
-        args += ["+src=sine", f"+amp={float(src[1])!r}", f"+fin={float(src[2])!r}",
+    elif src[0] in ("sine", "triangle"):
+        args += [f"+src={src[0]}", f"+amp={float(src[1])!r}", f"+fin={float(src[2])!r}",
                  f"+n={int(src[3])}"]
         n = int(src[3])
     else:
@@ -231,8 +266,8 @@ def convert(run_dir, params, words, src, trim_mode=0, tag="model", sim=None):
     if res.returncode != 0 or re.search(r"^(\[\d+\] )?(%Fatal|%Error|FATAL|ERROR)|\berror:",
                                         text, re.M):
         zr.die(f"the model run {tag} failed (exit {res.returncode}): {text.strip()[-600:]}")
-    expect = n * (2 if trim_mode else 1)
     codes = []
+    tdone = frozen = None
     try:
         lines = open(out).read().splitlines()
     except OSError as err:
@@ -241,14 +276,32 @@ def convert(run_dir, params, words, src, trim_mode=0, tag="model", sim=None):
         if line.startswith("#"):
             continue
         m = LINE_RE.match(line)
-        if not m:
-            zr.die(f"{out}: unparsed line: {line!r}")
-        codes.append({"t_sample": float(m.group(1)) * 1e-9, "vin": float(m.group(2)),
-                      "dout": int(m.group(3)), "d": int(m.group(4), 16), "pol": int(m.group(5))})
-    if len(codes) != expect:
-        zr.die(f"the model run {tag}: {len(codes)} codes, expected {expect}")
-    RUNS.append((tag, expect, expect * T_SAMPLE, cpu))
-    return codes
+        if m:
+            codes.append({"t_sample": float(m.group(1)) * 1e-9, "vin": float(m.group(2)),
+                          "dout": int(m.group(3)), "d": int(m.group(4), 16),
+                          "pol": int(m.group(5))})
+            continue
+        m = TDONE_RE.match(line) if learn_mode else None
+        if m and tdone is None:
+            wl = int(m.group(4), 16)
+            tdone = {"t": float(m.group(1)) * 1e-9, "codes": int(m.group(2)),
+                     "tfail": int(m.group(3)),
+                     "words": [(wl >> (14 * k)) & 0x3FFF for k in range(12)]}
+            continue
+        m = FROZEN_RE.match(line) if learn_mode else None
+        if m and frozen is None and tdone is not None:
+            frozen = int(m.group(1))
+            continue
+        zr.die(f"{out}: unparsed line: {line!r}")
+    if learn_mode:
+        if tdone is None or frozen is None:
+            zr.die(f"the model run {tag} ended without its tdone and frozen lines")
+    else:
+        expect = n * (2 if trim_mode else 1)
+        if len(codes) != expect:
+            zr.die(f"the model run {tag}: {len(codes)} codes, expected {expect}")
+    RUNS.append((tag, len(codes), len(codes) * T_SAMPLE, cpu))
+    return codes, (dict(tdone, frozen=frozen) if learn_mode else None)
 
 
 def run_levels(run_dir, params, words, levels, noise=False, trim_mode=0, tag="levels", sim=None):
@@ -338,6 +391,77 @@ def trim_report(run_dir, record, words_path=None, refusal_ok=False):
     if not m1 or not m2:
         zr.die(f"the trim script printed no delta or residual ({words_path}.log)")
     return words, float(m1.group(1)), float(m2.group(1))
+
+
+def _used(d):
+    """A code the engine and the script use: its twelve decisions neither all 0 nor all 1."""
+    return d not in (0x000, 0xFFF)
+
+
+def learn(run_dir, params, seed=None, tag="learn", trace=False, sim=None):
+    """The trim engine on the model (architecture, section 8): trim mode with LEARN = 1, the
+    words W nominal, noise as in params, a triangle over +-LEARN_VMAX (16 sweeps), run to TDONE
+    and LEARN_AFTER held samples more. Returns a dict: words (twelve, as WL shows them: the
+    nominal words when tfail), tfail (0 or 1), latency (rising edges from the 32768th used
+    pair to TDONE), t_done (s), samples (held samples up to that pair), codes (as convert,
+    every code of the run), trace (the engine's state every 64 used pairs as rows of pairs,
+    delta, w0..w9, w10 in units, from a build of its own; None unless asked). Stops the caller when TDONE does not come within LEARN_N held samples, when
+    it does not follow the LEARN_PAIRS-th used pair within LEARN_LATENCY edges, or when the
+    words move after it."""
+    p = dict(params)
+    if seed is not None:
+        p["seed"] = seed
+    extra = [f"+after={LEARN_AFTER}"]
+    tpath = os.path.join(run_dir, f"{tag}.trace")
+    if trace:
+        extra.append(f"+trace={tpath}")
+    codes, info = _simulate(run_dir, p, NOMINAL_WORDS,
+                            ("triangle", LEARN_VMAX, LEARN_FIN, LEARN_N), 1, True, tag, sim,
+                            extra, trace)
+
+    # The 32768th used pair, and TDONE after it. The engine registers a "-" code at the edge
+    # that ends its VALID cycle, 30.5 cycles after its sample's instant (cycle 3.5 of the pair
+    # before); TDONE must follow within LEARN_LATENCY rising edges, the engine bench's bound. A
+    # pair missed or counted twice moves TDONE by a whole pair, 32 edges, and fails it.
+    used, last = 0, None
+    for i in range(0, len(codes) - 1, 2):
+        plus, minus = codes[i], codes[i + 1]
+        if (plus["pol"], minus["pol"]) != (1, 0) or plus["t_sample"] != minus["t_sample"]:
+            zr.die(f"learn {tag}: codes {i} and {i + 1} are not a + / - pair on one sample")
+        used += _used(plus["d"]) and _used(minus["d"])
+        if used == LEARN_PAIRS:
+            last = i // 2
+            break
+    if last is None:
+        zr.die(f"learn {tag}: {used} used pairs in the run, fewer than {LEARN_PAIRS}")
+    t_reg = codes[2 * last]["t_sample"] + 30.5 * zr.T_CLK
+    latency = (info["t"] - t_reg) / zr.T_CLK
+    if not 0 < latency <= LEARN_LATENCY:
+        zr.die(f"learn {tag}: TDONE rose {latency:.1f} edges after the {LEARN_PAIRS}th used "
+               f"pair was registered, not within 1 to {LEARN_LATENCY}")
+    if info["frozen"] != 1:
+        zr.die(f"learn {tag}: WL, TDONE or TFAIL moved after TDONE")
+
+    rows = None
+    if trace:
+        rows = np.loadtxt(tpath, comments="#", ndmin=2) / np.r_[1.0, [65536.0] * 12]
+    return {"words": info["words"], "tfail": info["tfail"], "latency": latency,
+            "t_done": info["t"], "samples": last + 1, "codes": codes, "trace": rows}
+
+
+def true_words(params):
+    """The weights the trim solves for, in units: w0..w10 scaled so that they sum to 1031 and
+    w11 = 1, the sum rule of the script and the engine. The trim tests and the engine bench
+    define their true weights the same way (trim/tests/run_tests.py, synth)."""
+    w = [params[f"w{k}"] for k in range(12)]
+    scale = 1031.0 / sum(w[:11])
+    return [x * scale for x in w[:11]] + [1.0]
+
+
+def word_errors(words, params):
+    """Each word 0..10 in units (word / 16) minus its true weight (true_words)."""
+    t = true_words(params)
+    return [words[k] / 16.0 - t[k] for k in range(11)]
 
 
 def from_core(p, harmonics):
@@ -565,6 +689,28 @@ def selftest(run_dir, sim):
     print(f"inl_trimmed_lsb = {inl_lsb(dt):.3f}")
     du = density(run_dir, pert, NOMINAL_WORDS, tag="density_untrimmed")
     print(f"dnl_untrimmed_lsb = {dnl_lsb(du):.3f}")
+
+    # The learn on the perturbed part, and the same codes through the engine bench's bit-exact
+    # reference of zeboc_trim: the engine saw the stream that the model wrote.
+    le = learn(run_dir, dict(pert, seed=11))
+    print("# learned words: " + " ".join(map(str, le["words"])))
+    print(f"learn_tfail = {le['tfail']}")
+    print(f"learn_latency_edges = {le['latency']:.1f}")
+    err = word_errors(le["words"], pert)
+    print(f"learn_word_err_max_unit = {max(err[:10], key=abs):+.3f}")
+    print(f"learn_word10_err_unit = {err[10]:+.3f}")
+    sys.path.insert(0, os.path.join(ROOT, "tb"))
+    import run_trim_tb as rt
+    cs = le["codes"][:2 * le["samples"]]
+    plus = np.array([c["d"] for c in cs[0::2]], dtype=np.int64)
+    minus = np.array([c["d"] for c in cs[1::2]], dtype=np.int64)
+    ref = rt.reference([rt.used_pairs(plus, minus)[0]])
+    ref_words = ref["words"][0].tolist()
+    differ = int(ref_words != le["words"] or int(ref["tfail"][0]) != le["tfail"])
+    print("# reference words: " + " ".join(map(str, ref_words)))
+    print(f"learn_reference_mismatches = {differ}")
+    worst = max(worst, differ)
+    figures("learned", pert, le["words"])
 
     print("# runs: tag, codes, CPU s")
     for tag, n, _sim_s, cpu in RUNS:

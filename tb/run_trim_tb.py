@@ -14,6 +14,10 @@ Cases:
                  saturated, which the script accepts; flipped_sign, dead_group, no_injection,
                  half_injection, noisy and word_out_of_range, which it refuses. The script
                  (tclsh trim/odc_trim.tcl RECORD WORDS) runs on each.
+  model records  the model's ODC run (benches/zeboc_model.py, odc_record: zeboc_sar in trim
+                 mode with zeboc_core_rnm at the design's values, noise on, 4000 held samples):
+                 model_nominal, and model_synthetic with the model bench's synthetic part
+                 (tests/cases/synthetic_part.txt, about +-2 %); both accepted by the script.
   40 parts       w0..w10 each off nominal by a uniform draw within +-1.5 % (scaled to 1031,
                  seeds 100..139), injection +63.5 / -64 units (the drawn array), comparator
                  noise 0.3 LSB rms, 4000 held samples over +-0.7 V, record seeds 1000..1039.
@@ -38,7 +42,7 @@ script_vs_truth_max_units; parts_vs_truth_max_units and parts_word10_err_max_uni
 accepted parts; refused_of_40; failures. Exits 2 when a case could not run (a missing tool, a
 build or simulation error, a script fault, an unparsed line), else 0 whatever the failures.
 
-Simulated: 53 learns of 32768 used pairs (about 1.05 million cycles of 16 MHz each, 66 ms) and
+Simulated: 55 learns of 32768 used pairs (about 1.05 million cycles of 16 MHz each, 66 ms) and
 the reset test (about 20 000 cycles). CPU on this machine, one core, while it was shared: 105
 to 130 s for the whole run (the Verilator build about 25 s, the learns 30 to 45 s, the trim
 script 20 s, the reference 10 s). Usage: python3 tb/run_trim_tb.py [--out DIR]
@@ -56,6 +60,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(ROOT, "trim", "tests"))
 import gen_records as gen  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model as model_bench  # noqa: E402
+import zeboc_model as zm  # noqa: E402
 from run_tests import synth  # noqa: E402
 
 # ---------------------------------------------------------------------------------------------
@@ -151,6 +158,24 @@ def part_cases():
             for i in range(40)]
 
 
+def model_cases():
+    """Records of the model's ODC run (the model at the design's values, noise on): the nominal
+    part and the model bench's synthetic part (design review R9). (name, weight errors, seed)"""
+    return [("model_nominal", [0.0] * 11, 505),
+            ("model_synthetic", model_bench.read_synthetic_part(), 506)]
+
+
+def model_record(out, name, errors, seed):
+    """The model's ODC record of a part: its path and the part's true weights (w0..w10 scaled
+    to 1031, w11 = 1, as the generator's)."""
+    p = zm.nominal_params()
+    for k, e in enumerate(errors):
+        p["w%d" % k] *= 1.0 + e
+    rec = os.path.join(out, name + ".rec")
+    zm.odc_record(out, p, rec, seed=seed, tag=name)
+    return rec, np.array(zm.true_words(p))
+
+
 def read_record(path):
     """Held samples of a record as two arrays of D codes (decision 0 in bit 11)."""
     plus, minus = [], []
@@ -229,6 +254,7 @@ def reference(streams, pairs=PAIRS):
     flips = np.zeros((r, 11), np.int64)
     wk = np.zeros((r, 12), np.int64)        # w11, w10, w9 .. w0
     wk[:, 0] = ONE
+    wsum = np.zeros(r, np.int64)            # sum of w0..w9 over the last WINDOW pairs
     for c in range(pairs):
         dp, dm = dp_all[c], dm_all[c]
         e = dp - dm
@@ -260,9 +286,12 @@ def reference(streams, pairs=PAIRS):
             for k in range(10):
                 w10 = np.minimum(np.maximum(w10 + ag[:, k], X_MIN), X_MAX)
         delta = np.minimum(np.maximum(delta + g, D_MIN), D_MAX)
+        if c >= pairs - WINDOW:
+            wsum += w.sum(1)
 
     # closing pass
-    learnt = dict(w=w.copy(), w10=w10.copy(), flips=flips.copy(), delta=delta.copy())
+    learnt = dict(w=w.copy(), w10=w10.copy(), flips=flips.copy(), delta=delta.copy(),
+                  wsum_mean=wsum / WINDOW)
     acc = np.full(r, 1031 * ONE, np.int64)
     for k in range(10):
         acc = np.clip(acc - w[:, k], A_MIN, A_MAX)
@@ -394,11 +423,18 @@ def main():
         return ok
 
     # records, stimulus, the script
-    cases = script_cases() + part_cases()
+    zm.configure(build_dir=os.path.join(out, "model"))
+    models = {}
+    for name, errors, seed in model_cases():
+        rec, w_true = model_record(out, name, errors, seed)
+        models[name] = (w_true, rec)
+    cases = (script_cases() + [(name, w, 127.5, None, "accept") for name, (w, _) in models.items()]
+             + part_cases())
     data = {}
     for name, w_true, delta_true, kw, expect in cases:
         rec = os.path.join(out, name + ".rec")
-        gen.make_record(rec, w_true, n=4000, title="engine bench case " + name, **kw)
+        if kw is not None:
+            gen.make_record(rec, w_true, n=4000, title="engine bench case " + name, **kw)
         plus, minus = read_record(rec)
         write_stimulus(os.path.join(out, name + ".stim"), plus, minus)
         stream, samples = used_pairs(plus, minus)

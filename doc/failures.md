@@ -547,3 +547,30 @@ each group's weight error from wiring, limit 0.05 unit, F10) on each version of 
 - Fix: the stretch rows run at tt, as the bench's other rows do. Under signoff the bench builds in
   its own run folder. `signoff sim signoff/zeboc.toml trim_tb -j 8` at every row's corners then
   passes.
+
+## 34. Word 10 stays outside E1's 0.05-unit budget on the forty parts
+- Symptom: on the engine bench's forty parts (weights within 1.5 %, 0.3 unit of comparator noise,
+  4000-sample records replayed to 32768 used pairs), word 10 is up to 0.073 unit off its true
+  weight (stretch row trim_engine_parts_word10).
+- Cause: two parts add up. The Q10.4 word rounds by up to 0.031 unit, which leaves 0.019 of the
+  budget to the learn. Before rounding, the learn is off by -0.034 unit on average, with a spread
+  of 0.026 over the parts. The trim script's least squares on the same records is off by as much
+  (mean -0.035, largest 0.073, and one part refused at word 10), so the fit's equation biases it,
+  not the engine's arithmetic. The bias moves with the noise: -0.011 unit at 0 and at 0.15 unit
+  of noise, -0.034 at 0.3 and +0.017 at 0.5.
+- Attempt 1: a gear that ends at m = 14, one m more for each 2048 pairs from m = 8. It ran on
+  32768 fresh pairs of a triangle with 8 periods, the chip's condition. The spread fell from
+  0.020 to 0.015 unit, but the mean stayed at -0.032, and word 10 on WL was still up to 0.078
+  unit off.
+- Attempt 2: the same gear on the bench's replayed records. The high-weight words had not
+  settled when the step fell, words 0 to 9 ended up to 1.2 units off, and one part was refused.
+  The gear as built stays.
+- Attempt 3: word 10 from the mean of the sum of words 0 to 9 over the last 8192 pairs, instead
+  of its last value (one more accumulator). Before rounding, the largest error was 0.092 unit
+  against 0.084 without it. The step is already small at the end, so the spread comes from the
+  record, not from the step's noise. A correction of the bias from the residual was not tried,
+  since the bias changes sign between 0.3 and 0.5 unit of noise.
+- Every figure here comes from `python3 tb/word10_scan.py`, which runs the bench's bit-exact
+  reference of the engine and the trim script on the parts.
+- Fix: none. The row stays on signoff/pending with its best figure, 0.073 unit. Words 0 to 9 and
+  the refusals are met, with 0 of 40 parts refused and a largest word error of 0.091 unit.
