@@ -1,12 +1,11 @@
 # ZEBOC: make ramp (the main job: the 8-level ramp at typical, on transistors) and make test
-# (what CI runs: netlists, the array's layout and the logic's gate netlist rebuilt, the array's
-# sign-off run, the whole converter's sign-off run with the logic bench among its benches, and
-# the open list).
+# (what CI runs: netlists, the leaves' layouts and both gate netlists rebuilt, the leaves'
+# sign-off runs, the whole converter's sign-off run, and the open list).
 SHELL := /bin/bash
 LEAVES := zeboc_tg zeboc_cdac zeboc_drv zeboc_cmp
 BUILT  := $(LEAVES:%=build/netlists/%.spice)
 
-.PHONY: all netlists built-netlists layout model sar_tb trim_tb synth ramp test gates plots clean
+.PHONY: all netlists built-netlists layout model sar_tb trim_tb synth ramp test gates trim-gates plots clean
 
 all: ramp
 
@@ -57,22 +56,28 @@ ramp: built-netlists layout model
 	signoff sim signoff/zeboc.toml adc_ramp --corner tt --samples 0
 	@grep '^# level' build/signoff/zeboc.sim.adc_ramp/spec/adc_ramp/tt/command.log
 
-# Sign-off: the whole converter, with the flow (the logic's gate netlist and report) and each
-# drawn leaf alone (DRC, LVS, extraction, its own row) running beside it. The power and pd benches
-# simulate the committed flow/zeboc_sar.spice; the flow bench waits for the flow
-# (build/flow.running holds its process id) and fails unless the flow built the same netlist.
-# Every run goes on whatever the others give; make fails if any fails.
+# Sign-off: the whole converter, with the two flows (the logic's and the trim engine's gate
+# netlists and reports) and each drawn leaf alone (DRC, LVS, extraction, its own row) running
+# beside it. The power and pd benches simulate the committed flow/zeboc_sar.spice and
+# flow/zeboc_trim_inputs.spice; the flow and trim_flow benches wait for their flows
+# (build/flow.running and build/trim_flow.running hold the process ids) and fail unless each
+# flow built the committed netlist. Every run goes on whatever the others give; make fails if
+# any fails.
 LEAF_CONFIGS := cdac cmp drv tg
 test: built-netlists layout model
-	@rc=0; rm -f build/flow.rc build/leaves.rc; \
+	@rc=0; rm -f build/flow.rc build/trim_flow.rc build/leaves.rc; \
 	( $(MAKE) --no-print-directory flow >build/flow.out 2>&1; echo $$? >build/flow.rc ) & \
 	echo $$! >build/flow.running; \
+	( $(MAKE) --no-print-directory trim-flow >build/trim_flow.out 2>&1; echo $$? >build/trim_flow.rc ) & \
+	echo $$! >build/trim_flow.running; \
 	( r=0; for c in $(LEAF_CONFIGS); do signoff run signoff/$$c.toml || r=1; done; \
 	  echo $$r >build/leaves.rc ) >build/leaves.out 2>&1 & \
 	python3 tools/timed.py signoff run signoff/zeboc.toml || rc=1; \
-	wait; rm -f build/flow.running; \
+	wait; rm -f build/flow.running build/trim_flow.running; \
 	echo "== the flow (run beside the sign-off) =="; cat build/flow.out; \
 	[ "$$(cat build/flow.rc)" = 0 ] || rc=1; \
+	echo "== the trim engine's flow (run beside the sign-off) =="; cat build/trim_flow.out; \
+	[ "$$(cat build/trim_flow.rc)" = 0 ] || rc=1; \
 	echo "== the drawn leaves (run beside the sign-off) =="; cat build/leaves.out; \
 	[ "$$(cat build/leaves.rc)" = 0 ] || rc=1; \
 	echo "== open items (signoff/pending) =="; \
@@ -84,12 +89,22 @@ test: built-netlists layout model
 gates: flow
 	cp build/flow/zeboc_sar.spice flow/zeboc_sar.spice
 
+# The trim engine's committed gate netlist (flow/zeboc_trim.spice) and its input cells for the
+# decks that hold VDDT at 0 V (flow/zeboc_trim_inputs.spice), from a fresh flow of the engine.
+trim-gates: trim-flow
+	cp build/trim_flow/zeboc_trim.spice flow/zeboc_trim.spice
+	python3 flow/trim_ports.py flow/zeboc_trim.spice flow/zeboc_trim_inputs.spice
+
 clean:
 	rm -rf build
 
 # The logic's gate netlist (make flow: ORFS, flow/flow.mk): the flow bench reads its report, the
 # power and pd benches simulate its netlist.
 include flow/flow.mk
+
+# The trim engine's hard block on VDDT (make trim-flow: ORFS, flow/trim.mk): the trim_flow bench
+# reads its report.
+include flow/trim.mk
 
 # Datasheet plots from the last `make test` run's folders (needs matplotlib).
 plots:

@@ -38,6 +38,12 @@
 *   still between clock edges), this deck: 18.5 CPU-minutes on a machine loaded 2 to 5:
 *   idd_ua 27.26 (analog 5.70, logic 21.57), iref_ua 9.63, DOUT 574 then 574, dout_err 0 for
 *   both, valid_count 2 (1 % more current than without it).
+*   with the trim engine's input cells on its supply VDDT held at 0 V (benches/zeboc_gates.spice,
+*   design review E2), this deck: 23.9 CPU-minutes: idd_ua 30.485 (analog 7.670, logic 22.815),
+*   iref_ua 9.853, idd_vddt_ua -0.0072, DOUT 575 then 575, dout_err 0 for both, valid_count 2;
+*   without them, the same session's CI run: idd_ua 30.470 (analog 7.671, logic 22.799), iref_ua
+*   9.853, DOUT 575 then 575: 0.016 uA more on the logic, within the 0.023 uA that the engine's
+*   input gates on D and VALID (about 1 fF each) take at one rising edge each a conversion.
 * (Gear integration at 1 ns froze the comparator's latch at its balance point for 25 ns and
 * doubled the analog current: not used.) The logic with d_cosim gave DOUT 572 (D = 944 hex) for
 * the same input (this bench before the gates); the last decision sits within a code of its
@@ -48,6 +54,8 @@
 *   idd_analog_ua  of that, zeboc_core's
 *   idd_logic_ua   of that, the logic's (its own source, Vddl, at the same VDD)
 *   iref_ua        average VREFP current
+*   idd_vddt_ua    the current out of the trim engine's supply VDDT, held at 0 V (design review
+*                  E2): not part of idd_ua
 * and, to show that the gates convert:
 *   valid_count    VALID pulses in the run (2: one a conversion)
 *   dout           DOUT at the measured conversion's VALID
@@ -59,12 +67,14 @@
 * power.dat (run folder): CLK, TRK, VALID and the three supply currents, for plots.
 .include cells/zeboc_core.spice
 .include flow/zeboc_sar.spice
+.include flow/zeboc_trim_inputs.spice
 .include benches/zeboc_gates.spice
-XADC vinp vinn vrefp vrefn vdd vddl 0 clk pd valid trk
+XADC vinp vinn vrefp vrefn vdd vddl vddt 0 clk pd valid trk
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 zeboc_gates
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}
+Vddt vddt 0 0
 Vrp vrefp 0 {vrefp}
 Vrn vrefn 0 {vrefn}
 Vclk clk 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
@@ -82,7 +92,7 @@ Rsn srcn vinn 50
 .option klu trtol=2
 .control
 set num_threads=1
-save i(Vdd) i(Vddl) i(Vrp) v(vddl) v(clk) v(trk) v(valid)
+save i(Vdd) i(Vddl) i(Vrp) i(Vddt) v(vddl) v(clk) v(trk) v(valid)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(d11) v(d10) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 tran 0.1n 2.21u 0 1n
@@ -90,6 +100,7 @@ wrdata power.dat v(clk) v(trk) v(valid) i(Vddl) i(Vdd) i(Vrp)
 meas tran idd_avg avg i(Vdd) from=1125n to=2125n
 meas tran iddl_avg avg i(Vddl) from=1125n to=2125n
 meas tran iref_avg avg i(Vrp) from=1125n to=2125n
+meas tran iddt_avg avg i(Vddt) from=1125n to=2125n
 let idd_analog_ua = -idd_avg*1e6
 let idd_logic_ua = -iddl_avg*1e6
 let idd_ua = idd_analog_ua + idd_logic_ua
@@ -98,6 +109,8 @@ echo "idd_ua = $&idd_ua"
 echo "idd_analog_ua = $&idd_analog_ua"
 echo "idd_logic_ua = $&idd_logic_ua"
 echo "iref_ua = $&iref_ua"
+let idd_vddt_ua = -iddt_avg*1e6
+echo "idd_vddt_ua = $&idd_vddt_ua"
 * VALID pulses: rising crossings of VDD/2.
 let vhalf = mean(v(vddl))/2
 let vb = v(valid) gt vhalf

@@ -4,11 +4,16 @@
 * gates`; the flow bench fails when the two differ) in one circuit, with no bridges. Decks
 * .include cells/zeboc_core.spice and flow/zeboc_sar.spice before this file.
 * The logic has its own supply pin VDDL, so that a bench measures its current apart from the
-* analog core's (VDD); both share VSS. The static inputs are tied here: the nominal words 16*w
-* (W[14k+13:14k] weights decision k; architecture, section 1) and TRIM = 0 (normal mode).
-* Ports: VINP VINN VREFP VREFN VDD VDDL VSS CLK PD VALID TRK DOUT9..DOUT0 D11..D0 (the logic's
-* outputs as analog nodes, high at VDDL).
-.subckt zeboc_gates VINP VINN VREFP VREFN VDD VDDL VSS CLK PD VALID TRK
+* analog core's (VDD); both share VSS. The trim engine's supply VDDT is a pin too: in normal
+* operation and power-down it is held at 0 V, and of the engine only the cells that its inputs
+* reach are here (zeboc_trim_inputs, made by flow/trim_ports.py from flow/zeboc_trim.spice; with
+* VDDT at 0 V every other net of the engine sits at 0 V and loads nothing). Decks .include
+* flow/zeboc_trim_inputs.spice too. The static inputs are tied here: the nominal words 16*w
+* (W[14k+13:14k] weights decision k; architecture, section 1), TRIM = 0 (normal mode) and the
+* engine's LEARN = 0.
+* Ports: VINP VINN VREFP VREFN VDD VDDL VDDT VSS CLK PD VALID TRK DOUT9..DOUT0 D11..D0 (the
+* logic's outputs as analog nodes, high at VDDL).
+.subckt zeboc_gates VINP VINN VREFP VREFN VDD VDDL VDDT VSS CLK PD VALID TRK
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
 + D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 XCORE VINP VINN VREFP VREFN VDD VSS TRK CMPCK
@@ -44,4 +49,6 @@ XLOGIC CLK PD VSS CMPP CMPN
 + DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0
 + D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0
 + VDDL VSS zeboc_sar_gates
+* zeboc_trim_inputs ports: CLK PD TRIM LEARN D11..D0 POL VALID VPWR VGND
+XTRIM CLK PD VSS VSS D11 D10 D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 POL VALID VDDT VSS zeboc_trim_inputs
 .ends zeboc_gates

@@ -13,6 +13,9 @@ FLOW_RES    := $(FLOW_WORK)/results/sky130hd/zeboc_sar/base
 FLOW_INPUTS := rtl/zeboc_ckgate.sv rtl/zeboc_sar.sv flow/config.mk flow/constraint.sdc flow/bind_ckgate.tcl \
                flow/cts_nets.tcl flow/corners.mk
 KIT_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+# jemalloc as every tool's allocator where it is installed, as in flow/trim.mk: the same report
+# and gate netlist byte for byte in 410 CPU-s against 572 (one run each way)
+FLOW_MALLOC := $(wildcard /usr/lib/x86_64-linux-gnu/libjemalloc.so.2)
 
 .PHONY: flow
 flow: $(FLOW_WORK)/report.txt $(FLOW_WORK)/zeboc_sar.spice
@@ -22,6 +25,7 @@ $(FLOW_RES)/6_final.odb: $(FLOW_INPUTS)
 	rm -rf $(FLOW_WORK)
 	@mkdir -p $(FLOW_WORK)
 	/usr/bin/time -f "flow: wall %e s, CPU %U s user + %S s system" -o $(FLOW_WORK)/time.log \
+	  env $(if $(FLOW_MALLOC),LD_PRELOAD=$(FLOW_MALLOC)) \
 	  $(MAKE) -C "$$FLOW_HOME" DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	  WORK_HOME=$(CURDIR)/$(FLOW_WORK) finish >$(FLOW_WORK)/flow.log 2>&1 \
 	  || { tail -40 $(FLOW_WORK)/flow.log; echo "flow: ORFS failed (log in $(FLOW_WORK)/flow.log)"; exit 1; }

@@ -423,7 +423,7 @@ def main():
         return ok
 
     # records, stimulus, the script
-    zm.configure(build_dir=os.path.join(out, "model"))
+    zm.configure(build_dir=os.path.join(ROOT, "build", "model"))   # shared with the model bench
     models = {}
     for name, errors, seed in model_cases():
         rec, w_true = model_record(out, name, errors, seed)

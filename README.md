@@ -10,21 +10,22 @@ driver and the comparator) are drawn in Magic Tcl, each signed off alone, and ev
 simulates their extractions; the conversion logic is synthesisable SystemVerilog.
 
 **Status: the whole converter on its four drawn and extracted leaves, trimmed at every corner
-and mismatch draw; sign-off OPEN on two rows.** Each leaf ends SIGNOFF PASS alone, and every
-specification row is met with all four extracted. The logic has the ODC
-trim mode and goes through the OpenROAD flow scripts (5 % derate) to a gate netlist on
-sky130_fd_sc_hd, which the power and power-down benches simulate on the kit's cell SPICE with
-the transistor core; the real-number model (model/) runs the product logic on parameters
-measured on the transistor core at each corner and mismatch draw; the trim script turns the
-model's ODC record into the trim words that the transistor ramp then uses. The datasheet is
-doc/datasheet.md. Open (signoff/pending, each with its reason): the device-stress row of the
-sampling switch (2.046 V against 2.0 V at ff_hot) and the logic's cell count (416 kit cells
-against design review F11's 350), each after three recorded attempts, and the parts of the trim
-search on chip not built yet. Its engine (rtl/zeboc_trim.sv) learns the words from the trim
-mode's codes and runs in its own bench against the trim script. Its hard block on the supply
-VDDT, its pins on the macro and the model's learns are still to come. CI runs within its time
-budget (Run time, below). Sign-off ends SIGNOFF
-OPEN.
+and mismatch draw, with the trim search on chip as a hard block of its own; sign-off OPEN.**
+Each leaf ends SIGNOFF PASS alone, and every specification row is met with all four extracted.
+The logic has the ODC trim mode and goes through the OpenROAD flow scripts (5 % derate) to a
+gate netlist on sky130_fd_sc_hd, which the power and power-down benches simulate on the kit's
+cell SPICE with the transistor core. The real-number model (model/) runs the product logic on
+parameters measured on the transistor core at each corner and mismatch draw. The trim script
+turns the model's ODC record into the trim words that the transistor ramp then uses. The trim
+search on chip (rtl/zeboc_trim.sv) learns the same words inside the macro by LMS. It runs in its
+own bench against the trim script, learns in the model at every corner and draw, trims a
+synthetic part with 2 % weight errors from 38.5 to 57.4 dB, and goes through its own flow to a
+hard block on the supply VDDT. The datasheet is doc/datasheet.md. Open (signoff/pending, each
+with its reason): the device-stress row of the sampling switch (2.046 V against 2.0 V at
+ff_hot), the logic's cell count (416 kit cells against design review F11's 350), and word 10 of
+the trim search on forty generated parts (0.073 unit against design review E1's 0.05), each
+after three recorded attempts; and the trim search's learn-mode current, which ngspice cannot
+hold in this machine's memory. Sign-off ends SIGNOFF OPEN.
 
 ## Block diagram
 
@@ -49,6 +50,11 @@ OPEN.
           correction S = sum d_k W_k, reset synchroniser and clock gate ◄── CLK, PD, TRIM,
           W[167:0]
           ──► DOUT[9:0], D[11:0], VALID, POL
+                 │ D, POL, VALID
+                 ▼
+          zeboc_trim (rtl/; its own hard block on VDDT, flow/trim/): the trim search on chip,
+          LMS on the trim mode's pairs over 32768 used pairs ◄── CLK, PD, TRIM, LEARN
+          ──► WL[167:0], TDONE, TFAIL
 ```
 
 Top-plate sampling (TRK high for 3.5 of 16 clock cycles), complementary two-level switching
@@ -230,6 +236,28 @@ simulations. On a 2-core machine M2's CPU time would need about 95 minutes, and 
 about 124, against CI's 120 (an estimate from the CPU time, not run). Design failures, note 29
 has the causes and each cut.
 
+## Pins
+
+The table lists the macro's pins; the datasheet's section 2 gives each one's levels and timing.
+
+| pin | dir | what |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREFP, VREFN | reference | 1.00 V and 0 V |
+| VINP, VINN | analog in | +-0.8 V differential, common mode 0.9 V |
+| CLK | in | 16 MHz, 16 cycles a conversion |
+| PD | in | power-down and reset; hold it high through power-up |
+| TRIM | in, static | 1: ODC trim mode |
+| W[167:0] | in, static | twelve Q10.4 trim words |
+| DOUT[9:0], D[11:0], VALID, POL | out | corrected code, raw decisions, new-code strobe, trim-mode polarity |
+| VDDT | supply | the trim search on chip alone: 1.62 to 1.98 V while it learns, else 0 V |
+| LEARN | in, static | 1 with TRIM = 1: the trim search on chip learns the words |
+| WL[167:0] | out | learned words in W's format, the nominal words when TFAIL = 1 |
+| TDONE, TFAIL | out | the learn has ended; the part is refused by the trim script's rules |
+
+Raise VDDT only while PD is high, since PD resets the trim search on chip. While VDDT is off,
+WL, TDONE and TFAIL are undriven.
+
 ## Set-up and use
 
 Needs, on the machine: `signoff` (the project's sign-off command, on PATH), ngspice 45 with
@@ -250,10 +278,11 @@ make ramp    # the main job: draws the leaves, builds the model, then at typical
              # level's code, the model's, and the figures
 make test    # what CI runs: netlists, the four layouts and the model rebuilt, then
              # `signoff run signoff/zeboc.toml` (every bench at its corners on the extracted
-             # leaves, mismatch draws, planted faults) with the logic's flow (make flow, ORFS)
-             # and each drawn leaf's own sign-off (signoff/tg.toml, cdac.toml, drv.toml,
+             # leaves, mismatch draws, planted faults) with the logic's and the trim
+             # engine's flows (make flow, make trim-flow: ORFS) and each drawn leaf's own
+             # sign-off (signoff/tg.toml, cdac.toml, drv.toml,
              # cmp.toml: DRC, LVS, extraction, its row) running beside it; the run's wall and
-             # CPU time, each bench's wall time, the open list (about 36 minutes on 8 cores)
+             # CPU time, each bench's wall time, the open list (about 40 minutes on 8 cores)
 ```
 
 `make test` ends with signoff's verdicts, one a configuration. **Only SIGNOFF PASS is signed
@@ -266,7 +295,9 @@ Verilator build in build/model, about 20 s, which the benches share), `make sar_
 (Yosys cell count and a leakage estimate), `make flow` (ORFS on the logic: build/flow/report.txt
 and the gate netlist on the kit's cell SPICE, build/flow/zeboc_sar.spice; about 6 minutes),
 `make gates` (copies that netlist to the committed flow/zeboc_sar.spice after an edit of rtl/ or
-flow/; the flow bench fails while the two differ),
+flow/; the flow bench fails while the two differ), `make trim-flow` and `make trim-gates` (the
+same for the trim engine's hard block: build/trim_flow, flow/zeboc_trim.spice and its input
+cells flow/zeboc_trim_inputs.spice; the trim_flow bench fails while they differ),
 `make plots`. One bench at one corner:
 `signoff sim signoff/zeboc.toml BENCH --corner tt --samples 0 -j 1` (rows with mismatch draws
 otherwise bring their draws along). The results table above is printed by `python3
@@ -279,13 +310,14 @@ WORDS` (trim/README.md).
 |---|---|
 | cells/ | xschem leaves (zeboc_tg, zeboc_cdac, zeboc_drv, zeboc_cmp) with their generated netlists, the hand-written core zeboc_core.spice, cells/netlist.sh |
 | layout/ | one Magic Tcl script a drawn leaf (zeboc_tg.tcl, zeboc_cdac.tcl, zeboc_drv.tcl, zeboc_cmp.tcl; `make layout` draws them into build/layout), plot_cdac.py and plot_leaf.py (the layout plots) |
-| rtl/ | zeboc_sar.sv (normal and trim mode), zeboc_ckgate.sv; zeboc_trim.sv (the trim search on chip, a block of its own, not yet on the macro) |
-| flow/ | the logic's flow: ORFS configuration (config.mk, corners.mk), constraints (constraint.sdc), clock-gate binding and clock-tree settings, the report script, v2spice.py (gate netlist to the kit's cell SPICE), flow.mk (`make flow`), zeboc_sar.spice (the gate netlist, generated by v2spice.py and committed by `make gates`) |
-| model/ | the real-number model: zeboc_core_rnm.sv (the core as its equations), zeboc_model_tb.sv (its top with the product logic), README.md |
-| tb/ | the logic bench, the synthesis check, and the engine bench of zeboc_trim (zeboc_trim_tb.sv, run_trim_tb.py; `make trim_tb`) |
+| rtl/ | zeboc_sar.sv (normal and trim mode), zeboc_ckgate.sv; zeboc_trim.sv (the trim search on chip, a hard block of its own on VDDT) |
+| flow/ | the logic's flow: ORFS configuration (config.mk, corners.mk), constraints (constraint.sdc), clock-gate binding and clock-tree settings, the report script, v2spice.py (gate netlist to the kit's cell SPICE), flow.mk (`make flow`), zeboc_sar.spice (the gate netlist, generated by v2spice.py and committed by `make gates`); the trim engine's flow: trim/ (its configuration and constraints), trim.mk (`make trim-flow`), zeboc_trim.spice (its gate netlist, committed by `make trim-gates`), trim_ports.py and zeboc_trim_inputs.spice (the engine's input cells, which the power and pd benches load with VDDT at 0 V) |
+| model/ | the real-number model: zeboc_core_rnm.sv (the core as its equations), zeboc_model_tb.sv (its top with the product logic and the trim engine), README.md |
+| tb/ | the logic bench, the synthesis check, the engine bench of zeboc_trim (zeboc_trim_tb.sv, run_trim_tb.py; `make trim_tb`) and word10_scan.py (word 10's error against gears, noise and input; not in CI) |
 | benches/ | ngspice decks and command benches, with the d_cosim top (zeboc_cosim.sv, zeboc_adc.spice), the model's parameter decks (core_params.py, which runs the weights' measuring code weights_meas.py) and the model's runner and analysis (zeboc_model.py) |
 | trim/ | odc_trim.tcl (production trim by ODC least squares), its description and record format (README.md), tests/ (record generator, 22 cases, and scan_length.py, which measures the record length a healthy part needs) |
 | signoff/ | zeboc.toml (whole converter), one configuration a drawn leaf (tg.toml, cdac.toml, drv.toml, cmp.toml: DRC, LVS, extraction and the leaf's own row), the locked zeboc.limits.toml, pending |
 | tests/faults/ | planted bugs for signoff's faults check |
+| tests/cases/ | the model bench's synthetic part (synthetic_part.txt) and its generator |
 | doc/ | datasheet.md, review.md (design-review findings and their tests), design_review.rst (second review's cases), failures.md, plots/ |
 | tools/ | timed.py (run wall and CPU time, bench wall times), results.py (results table), side_by_side.py (two runs' corner figures a row, with the change of margin), plots.py |

@@ -1,5 +1,7 @@
 # ZEBOC datasheet
 
+## 1. Description
+
 ZEBOC is a 10-bit, 1 MS/s, differential sub-binary SAR ADC hard macro on SKY130 (1.8 V core
 devices, cap_mim_m3_1 array), for the I/Q baseband of a duty-cycled low-power radio receiver.
 Each conversion makes twelve decisions on unit weights 480, 256, 136, 72, 40, 22, 12, 6, 4, 2,
@@ -7,7 +9,9 @@ Each conversion makes twelve decisions on unit weights 480, 256, 136, 72, 40, 22
 double conversion (ODC: trim mode and the trim script trim/odc_trim.tcl). A power-down pin
 gates the clock and holds the sampling switches off; release goes straight into converting.
 
-## Pins
+## 2. Pins
+
+The table lists the macro's pins. The first group serves conversion and the production trim, the second the trim search on chip (section 4.3).
 
 | pin | dir | what |
 |---|---|---|
@@ -22,8 +26,13 @@ gates the clock and holds the sampling switches off; release goes straight into 
 | D[11:0] | out | the twelve raw decisions, D[11 - k] = d_k |
 | VALID | out | one CLK cycle high when DOUT, D and POL are new |
 | POL | out | trim mode: 1 marks the code converted with +1/16 FS injected, 0 the one with -1/16 FS; 0 in normal mode |
+| VDDT | supply | 1.62 to 1.98 V while the trim search on chip learns, else 0 V; powers zeboc_trim alone |
+| LEARN | in, static | 1 with TRIM = 1: zeboc_trim learns the words from the trim mode's codes (change only in power-down) |
+| WL[167:0] | out | learned words, WL[14k+13:14k] for decision k in W's format; valid while TDONE = 1 and TFAIL = 0; the nominal words while TFAIL = 1 |
+| TDONE | out | 1: the learn has used 32768 pairs and the words are frozen |
+| TFAIL | out | 1 at TDONE when the part is refused by the trim script's rules |
 
-## Timing (CLK 16 MHz, T = 62.5 ns)
+## 3. Timing (CLK 16 MHz, T = 62.5 ns)
 
 - Normal mode, 16 cycles a conversion: TRK (the sampling switches) on from the rising edge that
   starts cycle 0 to the falling edge in cycle 3 (3.5T, 219 ns of tracking); the sample is taken
@@ -40,7 +49,9 @@ gates the clock and holds the sampling switches off; release goes straight into 
   release the reset and the clock gate on the second rising edge, which starts the first track
   phase; the first VALID comes on the 19th rising CLK edge after PD falls (18 to 19 cycles).
 
-## Operation
+## 4. Operation
+
+### 4.1 Conversion
 
 Top-plate sampling and complementary two-level switching: the sampling switches (zeboc_tg, the
 kit's nfet_01v8_lvt with a bootstrapped gate in parallel with pfet_01v8) put the input on the
@@ -53,7 +64,9 @@ about 1.64 mV at typical on the drawn array (Ct/Cu about 1220), so the range is 
 about +-0.85 V. The twelve raw decisions are corrected by the trim words: S = sum d_k W_k in an
 18-bit accumulator that never wraps, DOUT = clamp(((S + 8) >> 4) - 4, 0, 1023).
 
-Trim at production test: with TRIM = 1 the macro converts a slow ramp over +-0.7 V (the central
+### 4.2 Trim at production test
+
+With TRIM = 1 the macro converts a slow ramp over +-0.7 V (the central
 7/8 of full scale), each held sample twice with about +-1/16 FS injected (+63.5 and -64
 units: P's half A has 63 units and N's 64, so that the injection, 127.5 units, is not a whole
 number and the record determines the weight-1 word; Design failures, note 19); the decisions
@@ -62,7 +75,34 @@ go, one line a sample, to `tclsh trim/odc_trim.tcl RECORD WORDS` (trim/README.md
 the weights by least squares and writes the twelve words for W, or refuses the part with a
 message.
 
-## Results
+### 4.3 Trim search on chip
+
+zeboc_trim finds the same twelve words inside the macro, so that a tester needs no record. It
+sits on its own supply VDDT and is a hard block of its own (section 6). It reads D, POL and
+VALID from the logic in trim mode, pairs each "+" code with the "-" code that follows, skips a
+pair in which either code's twelve decisions are all 0 or all 1, and solves the trim script's
+equation by LMS over exactly 32768 used pairs. It then raises TDONE and freezes WL.
+
+A trim on chip runs in this order.
+1. Hold PD high, and raise VDD and then VDDT while PD is high. PD resets the engine to the
+   nominal words, so VDDT must not rise while PD is low.
+2. Set TRIM = 1 and LEARN = 1, and then release PD.
+3. Drive the input with a signal that sweeps +-0.7 V at least 8 times during the learn, such as
+   a triangle or sine of a few hundred hertz. A single slow ramp makes LMS follow the ramp.
+4. Wait for TDONE. One held sample takes 32 cycles (2 us), so 32768 used pairs take at least
+   65.5 ms.
+5. Read TFAIL and WL. With TFAIL = 0, WL holds the learned words. With TFAIL = 1 the part is
+   refused by the trim script's rules (trim/README.md), and WL holds the nominal words, so that
+   copying WL without reading TFAIL leaves the part untrimmed rather than wrongly trimmed.
+6. Raise PD, store WL, drive W with it, set TRIM = LEARN = 0, and switch VDDT off.
+
+LEARN without TRIM does nothing. While VDDT is off, WL, TDONE and TFAIL are undriven and the
+engine's inputs load the VDD domain with gate capacitance only. The words' format and refusal
+rules are those of the trim script.
+
+## 5. Results
+
+### 5.1 Specification rows
 
 Every figure in this section comes from one run (RUN below): `bash .ci/run` on a clean clone of
 commit acc03c4, empty HOME, which exited 0 (each drawn leaf alone SIGNOFF PASS, the whole
@@ -96,6 +136,8 @@ too, and sets each row's figures with schematic leaves beside these.
 The trim script gave words at every corner and every draw: its fitted injection was 127.45 to
 127.61 units (127.5 drawn).
 
+### 5.2 Project rows
+
 Project rows of RUN beside them: ENOB after trim 9.69 (ss_hot) to 9.73 (ff_hot), 9.67 to 9.73
 over the draws; every code 1 to 1022 hit by the model's code-density ramp at every corner (row
 codes_hit); the trim mode on transistors agrees with the model's D+ - D- within 1 code at tt and
@@ -111,7 +153,7 @@ from design review F11: open, note 20), setup slack 4.04 ns and hold slack 0.146
 slow and fast corners with extracted parasitics and a 5 % derate, no violations, and both
 conversions of the power bench on the gate netlist correct (DOUT 575 for D = 579 units).
 
-### Schematic and extracted leaves
+### 5.3 Schematic and extracted leaves
 
 The table sets each row's corner figures with the three new leaves simulated from their
 schematics (SCH: `signoff sim` of the same benches at their rows' corners, no draws, on the tree
@@ -158,7 +200,7 @@ hold_drift fails with schematic leaves: the core's cancellation capacitors take 
 switch's 2.17 fF of input-to-output coupling, which the schematic switch lacks. The rows whose
 margin moved by more than 10 % have their causes in Design failures, note 30.
 
-### Before trim (specification, Part 2)
+### 5.4 Before trim (specification, Part 2)
 
 From RUN, model bench (its parameter decks on zeboc_core):
 - Comparator offset in the converter: 3 sigma about the mean over the 30 draws 8.24 mV (row
@@ -175,7 +217,7 @@ From RUN, model bench (its parameter decks on zeboc_core):
   0.15 unit of their nominals, so the trim words come out at or one word step from the nominal
   words, and in every run the SNDR after trim equals the SNDR before trim to three decimals.
 
-### Parameters the model used (F1, F10, R3)
+### 5.5 Parameters the model used (F1, F10, R3)
 
 The model took these parameters from RUN's parameter decks on the extracted core at each corner.
 
@@ -189,7 +231,7 @@ The model took these parameters from RUN's parameter decks on the extracted core
 One code is 2 Vref / (Ct/Cu): 1.628 mV at tt, 1.648 at ss_cold and ss_hot, 1.602 at ff_hot, so
 +-516 codes reach +-0.840, +-0.850, +-0.850 and +-0.827 V.
 
-### Power and figure of merit
+### 5.6 Power and figure of merit
 
 RUN's power bench (tt, 1 MS/s, the gate netlist with zeboc_core, one warm-up and one measured
 conversion): VDD 30.47 uA, of which the analog core 7.67 and the logic 22.80; VREFP 9.85 uA. So
@@ -198,15 +240,19 @@ with the clock running, at ff_hot: 1.308 uA (logic 0.812, analog 0.496, VREFP 0.
 Walden figure of merit P / (2^ENOB fs) at tt (ENOB 9.722, the model after trim) is 76.6 fJ/step
 with the reference's power, 64.9 fJ/step from VDD alone.
 
-### Trim search on chip (engine bench)
+### 5.7 Trim search on chip
 
 zeboc_trim (rtl/zeboc_trim.sv, architecture section 8) learns the twelve words from the trim
-mode's codes by LMS over exactly 32768 used pairs and refuses a part by the trim script's rules.
-It is not yet on the macro: its hard block on VDDT and its pins VDDT, LEARN, WL, TDONE and TFAIL
-are still to come. Its engine bench (`make trim_tb`, the bench trim_tb) feeds it records from the
-trim tests' generator in Verilator. The table gives its figures from `signoff sim
-signoff/zeboc.toml trim_tb -j 8` on the tree of commit c81151a (the clean-clone run of 43927d8
-stopped in the bench's build: Design failures, note 33).
+mode's codes by LMS over exactly 32768 used pairs, and it refuses a part by the trim script's
+rules. The step size falls from 2^-4 to 2^-13 in a gear over the learn. The arithmetic keeps 16
+fraction bits, rounds its shifts and saturates. Synthesis gives 613 flip-flops and 4256 kit
+cells (the Yosys recipe of tb/synth_check.sh on rtl/zeboc_trim.sv, run outside CI on the tree of
+43927d8), against the roughly 400 flip-flops that the architecture estimates.
+
+Its engine bench (`make trim_tb`, the bench trim_tb) feeds it records in Verilator. They come from
+the trim tests' generator and from the model's ODC run, the latter once at the design's values
+and once with the synthetic part below. The table gives its figures from `python3
+tb/run_trim_tb.py` on the tree of commit ce18f9a.
 
 | figure | value | row |
 |---|---|---|
@@ -214,16 +260,49 @@ stopped in the bench's build: Design failures, note 33).
 | words 0 to 9 against the true weights, records the script accepts | 0.0625 unit | trim_engine_words, at most 0.1 |
 | word 10 against its true weight, same records | 0.0456 unit | trim_engine_word10, at most 0.05 |
 | engine against the script's words, same records | 0.0625 unit (one word step) | |
+| the model's two ODC records: engine against the script | 0 and 0.0625 unit | |
 | forty parts (weights within 1.5 %, 0.3 LSB of comparator noise): refused | 0 | stretch |
 | forty parts: words against the true weights, largest | 0.0908 unit | |
 | forty parts: word 10, largest | 0.0733 unit | stretch, 0.05 (missed) |
 
-The step size falls from 2^-4 to 2^-13 in a gear over the learn. The arithmetic keeps 16 fraction
-bits, rounds its shifts and saturates. Synthesis gives 613 flip-flops and 4256 kit cells (the
-Yosys recipe of tb/synth_check.sh on rtl/zeboc_trim.sv, run outside CI on the tree of 43927d8),
-against the roughly 400 flip-flops that the architecture estimates.
+Word 10 misses E1's budget on the forty parts because its Q10.4 rounding takes 0.031 unit of
+the 0.05, and the fit's equation biases it by about -0.034 unit at that noise. The trim script's
+least squares shows the same bias on the same records (Design failures, note 34).
 
-## Layout
+The model bench runs the engine on the model at every corner and mismatch draw, with the logic in
+trim mode and LEARN = 1, and a triangle over +-0.7 V with 16 sweeps. The table gives the figures
+of `signoff sim signoff/zeboc.toml model -j 3` on the tree of commit ce18f9a. Word errors are
+against the model's weights, scaled so that words 0 to 10 sum to 1031 units and word 11 is 1.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | draws at tt | margin |
+|---|---|---|---|---|---|---|---|
+| learn_accepted (TFAIL) | 0 | 0 | 0 | 0 | 0 | 0 (30) | met |
+| learn_words, words 0 to 9 | <= 0.1 unit | 0.0342 | 0.0326 | 0.0257 | 0.0374 | 0.0121 to 0.0423 (30) | 0.058 |
+| learn_word10 | <= 0.05 unit | 0.0014 | 0.0011 | 0.0021 | 0.0016 | 0.0003 to 0.0059 (30) | 0.044 |
+| sndr_learned, SNDR with the learned words | >= 55 dB | 60.289 | 60.160 | 60.121 | 60.305 | 59.985 to 60.359 (30) | 4.99 |
+
+The SNDR with the learned words equals the SNDR with the script's words at every corner and draw.
+It stays above architecture section 4's 59 dB target.
+
+A synthetic part shows what the trim is for (design review R9). The kit's mismatch leaves every
+weight within 0.2 unit of its nominal, so on the real draws the trim changes no figure. The
+synthetic part is the model at tt with fixed weight errors of 1.5 to 2.5 % on decisions 0 to 10
+(tests/cases/synthetic_part.txt, drawn once with seed 29 by tests/cases/make_synthetic_part.py).
+The table gives its figures from the same run.
+
+| synthetic part | SNDR (dB) | DNL (LSB) | words 0 to 9, largest error | word 10 error | row |
+|---|---|---|---|---|---|
+| before trim (nominal words) | 38.48 | 1.12 | | | |
+| trim script's words | 57.37 | 1.03 | 0.041 unit | 0.040 unit | synthetic_sndr_script, at least 55 dB |
+| engine's words | 57.43 | 1.06 | 0.041 unit | 0.023 unit | synthetic_sndr_engine, at least 55 dB |
+
+The trim lifts the synthetic part's SNDR by 19 dB. It stays 2.9 dB below the real part's
+60.3 dB, and its DNL stays near 1 LSB with both sets of words. The code density with the script's
+words has no missing code, but codes 89, 409, 920 and 960 are nearly empty (DNL -0.95) and codes
+62, 629, 650 and 933 about twice as wide (+0.97 to +1.03). The search's bins take their widths
+from the part's own weights, and the words move where a bin lands, not how wide it is.
+
+## 6. Layout
 
 Every leaf of the analog core is drawn, one flat Magic Tcl script a leaf (layout/) on the kit's
 device generators with its wires drawn by the script, and signed off alone by a configuration
@@ -247,7 +326,27 @@ capacitors (cap_vpp_01p8x01p8_m1m2_noshield) from each input to the other side's
 the charge arrives differentially (Design failures, note 26). The isolated p-wells PW and MID
 extract as nets of their own, and every device's body terminal matches the schematic.
 
-## Plots
+### 6.1 The trim engine's hard block
+
+zeboc_trim is a digital hard block of its own on VDDT, made by the OpenROAD flow scripts on
+sky130_fd_sc_hd (flow/trim/, `make trim-flow`) with the logic's corners, margins and 5 % derate.
+Its n-wells sit on VDDT, apart from the VDD domain. Each input from the VDD domain ends on one
+cell's transistor gates (a delay buffer on D, POL, VALID, PD, TRIM and LEARN, and on CLK the
+reset synchroniser and the clock gate), so with VDDT at 0 V the VDD domain sees gate capacitance
+only (flow/trim_ports.py checks it). The table gives the final layout's figures from `make
+trim-flow` on the tree of commit ce18f9a with this configuration (build/trim_flow/report.txt, read
+by the bench trim_flow).
+
+| figure | value |
+|---|---|
+| die | 350 x 350 um, core 330 x 330 um, 45 % used |
+| kit cells (fill and tap cells left out) | 5100, of them 613 flip-flops, 194 clock buffers, 55 hold buffers and 6 antenna diodes |
+| worst setup slack, slow corner | 2.279 ns (row trim_setup, at least 0) |
+| worst hold slack, fast corner | 0.240 ns (row trim_hold, at least 0) |
+| timing, slew, capacitance, fanout, routing DRC and antenna violations | 0 (row trim_violations) |
+| flow time | 1252 CPU-seconds, 1250 s wall, one thread |
+
+## 7. Plots
 
 Made by `make plots` (tools/plots.py) from RUN's folders, in doc/plots/ (the layouts by
 layout/plot_cdac.py and layout/plot_leaf.py from RUN's build/layout):

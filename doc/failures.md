@@ -574,3 +574,38 @@ each group's weight error from wiring, limit 0.05 unit, F10) on each version of 
   reference of the engine and the trim script on the parts.
 - Fix: none. The row stays on signoff/pending with its best figure, 0.073 unit. Words 0 to 9 and
   the refusals are met, with 0 of 40 parts refused and a largest word error of 0.091 unit.
+
+## 35. The engine's gate netlist does not fit in ngspice
+- Symptom: a deck of zeboc_trim's whole gate netlist (4960 cells, 53 134 devices) on the kit's
+  cell SPICE, with signoff's tt header and .spiceinit, stopped with "Not enough memory" after
+  175 CPU-seconds of parsing when allowed 10 GB. Decks of its first 250 and 500 cells took
+  1.47 and 2.76 GB (`ngspice -b`, runs outside CI on the engine's first layout).
+- Cause: the kit's models bin each device type into about a hundred models inside its
+  subcircuit, and ngspice keeps a copy of them for every device, about 0.66 MB each in hsa mode
+  (ngbehavior hs took the same). The engine would need about 35 GB, and this machine has 23 GB.
+- Fix: none yet. The learn-mode current has no bench and stays on signoff/pending
+  (learn_current). The VDDT-off check does not need the whole engine: with VDDT at 0 V only the
+  cells that the inputs reach see a voltage, so flow/trim_ports.py cuts those 20 cells out of the
+  gate netlist for the pd and power decks. It fails if an input reaches anything but a
+  transistor gate.
+
+## 36. The trim engine's flow took 70 CPU-minutes
+- Symptom: the first configuration of zeboc_trim's flow (a 310 um die, density 0.60, two
+  threads) routed clean but took 4183 CPU-seconds, against about 12 CPU-minutes that CI's budget
+  leaves it. Detailed routing took 3393 of them: pin access twice (about 450 s each), then
+  passes starting from 3080 violations.
+- Cause: pin access is slow on this build of OpenROAD, with about 45 % of its samples in glibc's
+  malloc and free, and its step for rows of touching cells took 114 of 249 s wall. Global routing
+  put 45 % of its wiring on met1, where the cells' pins are, so detailed routing began with
+  thousands of met1 shorts and spacing violations. Two threads cost more CPU than one.
+- Fix: one free site beside every cell (the row step drops to 0 s), met1 kept 80 % free for the
+  pins in global routing (flow/trim/fastroute.tcl: 1123 violations at the start against 2127),
+  a 350 um die at density 0.55, one thread, ORFS's per-stage metrics off, and jemalloc as the
+  allocator (the same layout byte for byte in 14 % less CPU). The flow now takes 1252
+  CPU-seconds and routes clean at both corners (`make trim-flow`, build/trim_flow/time.log).
+  Reusing the stored pin access in detailed routing saved 143 to 278 s more, but the re-route
+  after antenna repair then aborted, and skipping that repair left 1 to 5 antenna violations.
+  So the flow keeps the repair. Below about 900 CPU-seconds the engine itself must shrink, for
+  example by clock-gating each register group instead of a feedback mux on every enabled flop.
+- The logic's flow takes jemalloc too: the same report and gate netlist byte for byte in 410
+  CPU-seconds against the 572 of the clean-clone run of 3c13720 (`make flow`, one run).
