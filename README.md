@@ -138,6 +138,21 @@ correct), logic_valid_count 2. The leaves' own rows: wiring_err 0.029 unit (zebo
 cmp_offset_sys 0.012 mV (zeboc_cmp, tt), drv_edge 7.48 ns (zeboc_drv, ss_cold), sampler_sfdr
 88.27 dB (zeboc_tg, ss_cold).
 
+The rows of the trim search on chip come from TRIM, the clean-clone run of commit 68b60f9 timed in
+Run time below. That run gave every figure above the same values, apart from supply_current,
+30.485 uA against 30.470: the trim engine's input cells now load the logic's outputs with VDDT
+at 0 V (design review E2). All of these rows are met. In the model, at every corner and the 30
+draws, zeboc_trim accepts every part (learn_accepted). Its words 0 to 9 lie within 0.042 unit of
+the model's weights (learn_words, 0.1) and word 10 within 0.006 unit (learn_word10, 0.05). SNDR
+with its words is 59.98 dB at the worst draw (sndr_learned, 55 dB), the same as with the
+script's words. The synthetic part with 2 % weight errors (design review R9) goes from 38.48 dB
+before trim to 57.37 dB with the script's words and 57.43 dB with the engine's
+(synthetic_sndr_script and synthetic_sndr_engine, 55 dB). The engine bench gives trim_engine
+0 failures, trim_engine_words 0.0625 unit and trim_engine_word10 0.0456 unit. The engine's hard
+block has trim_setup 2.279 ns, trim_hold 0.240 ns and trim_violations 0 with 5100 kit cells.
+The stretch row trim_engine_parts_word10 (0.073 unit against 0.05) is missed (Design failures,
+note 34). The datasheet's section 5.7 has the tables.
+
 The two open rows, with their three recorded attempts (Design failures, notes 10 and 20): the
 switch's largest device voltage exceeds VDD + 20 mV by about 46 mV for a fraction of a
 nanosecond at the fastest corner (2.046 V against the project's 2.0 V on the extracted switch,
@@ -202,39 +217,24 @@ so on the schematic they inject the opposite charge. The rows whose margin moved
 
 ### Run time
 
-Both runs below were timed in one session on clean clones, with the shared folder beside each
-and an empty HOME, by /usr/bin/time on all of `.ci/run`.
+The two runs below were timed in one session on clean clones, each with the shared folder
+beside it and an empty HOME, by /usr/bin/time on all of `.ci/run`. The machine was otherwise
+quiet, apart from helpers' short Verilator and ngspice runs during the first.
 
 | run | commit | exit | CPU-minutes | wall, minutes |
 |---|---|---|---|---|
-| before the leaves were drawn (BASE2) | e0a9b81 | 1, SIGNOFF FAIL on the lock alone | 234.5 (13921 s user, 146 s system) | 39.9 |
-| this tree's code (M2) | 7a9ed3c | 0 | 186.9 (11081 s user, 132 s system) | 36.2 |
+| before this issue's changes (T0) | 3c13720 | 0 | 243.0 (14423 s user, 159 s system) | 40.2 |
+| the trim search on chip added (TRIM) | 68b60f9 | 0 | 250.0 (14800 s user, 197 s system) | 40.1 |
 
-M2 takes 0.80 times BASE2's CPU time, within design review E3's 1.10 times and 45 minutes on 8
-cores. Its 49 figures equal those of RUN (the clean-clone run of acc03c4, in the results
-above), and its verdicts are the same. The converter's sign-off took 35.7 minutes wall and
-172.6 CPU-minutes of it (tools/timed.py). BASE2 and M2 ran on an otherwise quiet machine, apart
-from two helpers' Icarus and Tcl runs beside M2.
-
-Two changes brought the time down from RUN's 305.6 CPU-minutes and 49.6 minutes wall (measured
-in an earlier session against 193.8 CPU-minutes for e0a9b81, 1.58 times):
-- The model, adc_ramp, odc_levels and weights benches used to run the same parameter decks on
-  the same corner and draw. Each deck now runs once, and the other benches copy its results
-  (benches/core_params.py, "Shared results").
-- The committed gate netlist flow/zeboc_sar.spice lets the converter's sign-off start at once,
-  with the flow and the leaves' sign-offs beside it. The flow bench checks that the flow
-  rebuilds the same netlist. The power run, which sets the wall time, now starts 12 minutes
-  after `.ci/run` does, against 20 before.
-
-The last clean-clone run of this session, of commit 43927d8 (the engine and its bench added, FIN),
-took 251.6 CPU-minutes and 51.8 minutes wall beside a helper's flow run of the engine (load 11
-to 13). Its 49 figures equal RUN's. It ended SIGNOFF FAIL on the new engine bench alone, whose
-runs at four corners shared one build folder (Design failures, note 33, fixed since; that run
-is not repeated). The same machine gives one tree CPU times 20 to 30 % apart on different runs. The tree of fcdb28b
-with only the first change took 247.3 CPU-minutes (1.05 times BASE2) beside this session's other
-simulations. On a 2-core machine M2's CPU time would need about 95 minutes, and 247.3 CPU-minutes
-about 124, against CI's 120 (an estimate from the CPU time, not run). Design failures, note 29
-has the causes and each cut.
+TRIM takes 1.03 times T0's CPU time, within design review E3's 1.10 times and 45 minutes on 8
+cores. Its new costs are the trim engine's flow, 23.7 CPU-minutes in that run
+(build/trim_flow/time.log), and the model's learns and synthetic part, about 3. The logic's flow
+now runs with jemalloc as its allocator, which gives the same netlist and report byte for byte
+and cut it from 9.5 to 7.3 CPU-minutes. The converter's sign-off took 212.9 CPU-minutes against
+T0's 227.2 (tools/timed.py). The same machine gives one tree CPU times up to 20 to 30 % apart on
+different runs, so the ratio of one pair of runs is only a coarse figure. On a 2-core machine
+TRIM's CPU time would need about 125 minutes against CI's 120, an estimate from the CPU time,
+not a run. Design failures, notes 29 and 36 have the causes and each cut.
 
 ## Pins
 

@@ -240,6 +240,14 @@ with the clock running, at ff_hot: 1.308 uA (logic 0.812, analog 0.496, VREFP 0.
 Walden figure of merit P / (2^ENOB fs) at tt (ENOB 9.722, the model after trim) is 76.6 fJ/step
 with the reference's power, 64.9 fJ/step from VDD alone.
 
+With the trim engine's input cells on VDDT held at 0 V (design review E2), TRIM, the clean-clone
+run of 68b60f9, gave VDD 30.485 uA (the logic 22.815, the analog core 7.670) and VREFP 9.853 uA.
+That is 0.015 uA more than RUN, the charge of the engine's input gates on D and VALID. The
+power-down current stayed at 1.30829 uA to every printed digit. The current out of VDDT was
+-0.007 and -0.003 uA in those runs. The engine's own current while it learns is not measured:
+ngspice cannot hold its gate netlist on the kit's models in this machine's memory (Design
+failures, note 35).
+
 ### 5.7 Trim search on chip
 
 zeboc_trim (rtl/zeboc_trim.sv, architecture section 8) learns the twelve words from the trim
@@ -252,7 +260,8 @@ cells (the Yosys recipe of tb/synth_check.sh on rtl/zeboc_trim.sv, run outside C
 Its engine bench (`make trim_tb`, the bench trim_tb) feeds it records in Verilator. They come from
 the trim tests' generator and from the model's ODC run, the latter once at the design's values
 and once with the synthetic part below. The table gives its figures from `python3
-tb/run_trim_tb.py` on the tree of commit ce18f9a.
+tb/run_trim_tb.py` on the tree of commit ce18f9a. TRIM, the clean-clone run of 68b60f9, gave the
+same figures.
 
 | figure | value | row |
 |---|---|---|
@@ -271,7 +280,8 @@ least squares shows the same bias on the same records (Design failures, note 34)
 
 The model bench runs the engine on the model at every corner and mismatch draw, with the logic in
 trim mode and LEARN = 1, and a triangle over +-0.7 V with 16 sweeps. The table gives the figures
-of `signoff sim signoff/zeboc.toml model -j 3` on the tree of commit ce18f9a. Word errors are
+of `signoff sim signoff/zeboc.toml model -j 3` on the tree of commit ce18f9a, which TRIM
+repeated to every digit. Word errors are
 against the model's weights, scaled so that words 0 to 10 sum to 1031 units and word 11 is 1.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | draws at tt | margin |
@@ -281,7 +291,10 @@ against the model's weights, scaled so that words 0 to 10 sum to 1031 units and 
 | learn_word10 | <= 0.05 unit | 0.0014 | 0.0011 | 0.0021 | 0.0016 | 0.0003 to 0.0059 (30) | 0.044 |
 | sndr_learned, SNDR with the learned words | >= 55 dB | 60.289 | 60.160 | 60.121 | 60.305 | 59.985 to 60.359 (30) | 4.99 |
 
-The SNDR with the learned words equals the SNDR with the script's words at every corner and draw.
+The engine's words equal the script's at ss_cold and ss_hot and differ by one word step (1/16
+unit) in two words at tt and four at ff_hot. Over the 30 draws they differ by at most one step,
+in 14 of the draws (TRIM's logs). The SNDR with the learned words equals the SNDR with the
+script's words at every corner and draw.
 It stays above architecture section 4's 59 dB target.
 
 A synthetic part shows what the trim is for (design review R9). The kit's mismatch leaves every
@@ -333,9 +346,9 @@ sky130_fd_sc_hd (flow/trim/, `make trim-flow`) with the logic's corners, margins
 Its n-wells sit on VDDT, apart from the VDD domain. Each input from the VDD domain ends on one
 cell's transistor gates (a delay buffer on D, POL, VALID, PD, TRIM and LEARN, and on CLK the
 reset synchroniser and the clock gate), so with VDDT at 0 V the VDD domain sees gate capacitance
-only (flow/trim_ports.py checks it). The table gives the final layout's figures from `make
-trim-flow` on the tree of commit ce18f9a with this configuration (build/trim_flow/report.txt, read
-by the bench trim_flow).
+only (flow/trim_ports.py checks it). The table gives the final layout's figures from TRIM, the
+clean-clone run of commit 68b60f9 (README, Run time), as the bench trim_flow read them from
+build/trim_flow/report.txt. A run of the same configuration alone gave the same layout.
 
 | figure | value |
 |---|---|
@@ -344,7 +357,7 @@ by the bench trim_flow).
 | worst setup slack, slow corner | 2.279 ns (row trim_setup, at least 0) |
 | worst hold slack, fast corner | 0.240 ns (row trim_hold, at least 0) |
 | timing, slew, capacitance, fanout, routing DRC and antenna violations | 0 (row trim_violations) |
-| flow time | 1252 CPU-seconds, 1250 s wall, one thread |
+| flow time | 1423 CPU-seconds and 1673 s wall in TRIM beside the sign-off; 1252 CPU-seconds run alone; one thread |
 
 ## 7. Plots
 

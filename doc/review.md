@@ -32,8 +32,8 @@ part is on signoff/pending with its reason.
 | R7 | the lock lacked the rows of the main function at typical, the logic's bench and its slack | signoff/zeboc.limits.toml is the specification's locked file, which now holds convert, sar_logic, logic_setup, logic_hold and logic_violations; the project's own definitions of them are gone; signoff's lock check compares the copy on every CI run | built: lock check passed in the clean-clone run of acc03c4 (the README's results) |
 | R8 | the logic's timing had no 5 % derate and a thin hold slack | set_timing_derate -early 0.95 and -late 1.05 in flow/constraint.sdc (written into the flow's final SDC, which the report reads), HOLD_SLACK_MARGIN 0.15 ns in flow/config.mk; rows logic_setup, logic_hold, logic_violations (now locked) on the flow bench | built: setup 4.04 ns, hold 0.146 ns, no violations, 416 cells in the clean-clone run of acc03c4 |
 | R11 | device bypass moved a moving input's conversion | bypass dropped from the whole-converter decks (zeboc_run.deck_head, power, pd) and the harmonics deck; bench numerics: 16 open-loop conversions of a 437.5 kHz -1 dBFS sine on zeboc_core at the benches' settings against reltol 1e-5 without bypass, the largest difference of the top-plate difference at the sample and before each decision, project row numerics at 0.1 LSB (tt); with bypass the same bench reads 0.108 to 0.125 LSB (Design failures, note 27) | built: row met, 0.034 LSB in the clean-clone run of acc03c4 |
-| E3 | CI time over its budget, and .ci/run counted two verdicts | .ci/run expects one SIGNOFF verdict a configuration (every signoff/*.toml but the lock); CPU time measured side by side with the code before the change, in one session, on clean clones with an empty HOME (/usr/bin/time on all of .ci/run) | met: 186.9 CPU-minutes and 36.2 minutes wall for 7a9ed3c against 234.5 and 39.9 for e0a9b81 in one session (0.80 times; README, Run time); shared parameter decks and the committed gate netlist (Design failures, note 29); one verdict a configuration in that run |
+| E3 | CI time over its budget, and .ci/run counted two verdicts | .ci/run expects one SIGNOFF verdict a configuration (every signoff/*.toml but the lock); CPU time measured side by side with the code before the change, in one session, on clean clones with an empty HOME (/usr/bin/time on all of .ci/run) | met: 250.0 CPU-minutes and 40.1 minutes wall for 68b60f9 (TRIM) against 243.0 and 40.2 for 3c13720 (T0) in one session, 1.03 times (README, Run time); before that, 186.9 for 7a9ed3c against 234.5 for e0a9b81 (0.80 times); one verdict a configuration in both |
 | R10 | a record too short for the weight-1 word was refused as if the part were bad | trim_tests: short_record (a healthy record of 1000 held samples) refused as "record too short: 1000 used pairs, at least 2000 needed"; unwritable_words and words_is_directory give exit status 4 with their own message (trim/README.md, exit status and refusal rules); trim/tests/scan_length.py measures the length a healthy record needs | built: trim_tests in `make test`, failures 0 in the clean-clone run of 43927d8 |
-| E1 | word 10 carries all the learned words' noise, and a coarse gear refuses healthy parts | engine bench trim_tb (rtl/zeboc_trim.sv in Verilator on generated records and on the model's ODC records, against the script, the true weights and a bit-exact reference of its arithmetic): rows trim_engine (failures 0), trim_engine_words (0.1 unit), trim_engine_word10 (0.05 unit); stretch rows trim_engine_refused (of forty parts at 0.3 LSB of noise) and trim_engine_parts_word10; planted fault trim_engine_sign_flipped; the model bench's learn at every corner and draw, rows learn_accepted, learn_words (0.1 unit) and learn_word10 (0.05 unit); tb/word10_scan.py (word 10 against gears, noise and input) | partly met: 0 of 40 parts refused; the model's learns hold words 0 to 9 within 0.042 unit and word 10 within 0.006 at every corner and draw (`signoff sim signoff/zeboc.toml model -j 3` on the tree of ce18f9a); word 10 on the forty generated parts is 0.073 unit against 0.05 after three recorded attempts (signoff/pending, E1; Design failures, note 34) |
+| E1 | word 10 carries all the learned words' noise, and a coarse gear refuses healthy parts | engine bench trim_tb (rtl/zeboc_trim.sv in Verilator on generated records and on the model's ODC records, against the script, the true weights and a bit-exact reference of its arithmetic): rows trim_engine (failures 0), trim_engine_words (0.1 unit), trim_engine_word10 (0.05 unit); stretch rows trim_engine_refused (of forty parts at 0.3 LSB of noise) and trim_engine_parts_word10; planted fault trim_engine_sign_flipped; the model bench's learn at every corner and draw, rows learn_accepted, learn_words (0.1 unit) and learn_word10 (0.05 unit); tb/word10_scan.py (word 10 against gears, noise and input) | partly met: 0 of 40 parts refused; the model's learns hold words 0 to 9 within 0.042 unit and word 10 within 0.006 at every corner and draw (`signoff sim signoff/zeboc.toml model -j 3` on the tree of ce18f9a, and TRIM, the clean-clone run of 68b60f9); word 10 on the forty generated parts is 0.073 unit against 0.05 after three recorded attempts (signoff/pending, E1; Design failures, note 34) |
 | R9 | the trim corrects nothing that this kit's mismatch makes, so no row shows what it is for | the model bench's synthetic part (the model at tt with fixed weight errors of 1.5 to 2.5 %, tests/cases/synthetic_part.txt, seed 29): SNDR and DNL before trim, with the trim script's words and with the engine's; rows synthetic_sndr_script and synthetic_sndr_engine (55 dB) | built and met: 38.48 dB before trim, 57.37 dB with the script's words and 57.43 dB with the engine's (`signoff sim signoff/zeboc.toml model -j 3` on the tree of ce18f9a; datasheet section 5.7) |
-| E2 | the engine's flops would eat the power-down budget | zeboc_trim is a hard block of its own on VDDT (flow/trim/, bench trim_flow with its cell and flop count); pd and power hold VDDT at 0 V with the engine's input cells on it (flow/zeboc_trim_inputs.spice, made by flow/trim_ports.py from the engine's gate netlist), rows pd_current and supply_current | partly built: with VDDT off, pd_current is unchanged to every printed digit and supply_current moves by 0.015 uA (signoff sim of pd at ff_hot and power at tt, on a copy of the tree of 3c13720 with these decks, against the clean-clone run of 3c13720); the learn-mode current on the gate netlist is not measured, since ngspice needs about 35 GB for the engine's 53 134 devices on the kit's models (signoff/pending, learn_current) |
+| E2 | the engine's flops would eat the power-down budget | zeboc_trim is a hard block of its own on VDDT (flow/trim/, bench trim_flow with its cell and flop count); pd and power hold VDDT at 0 V with the engine's input cells on it (flow/zeboc_trim_inputs.spice, made by flow/trim_ports.py from the engine's gate netlist), rows pd_current and supply_current | partly built: with VDDT off, pd_current is unchanged to every printed digit (1.30829 uA) and supply_current moves by 0.015 uA (30.470 to 30.485) from the clean-clone run of 3c13720 to that of 68b60f9 (T0 and TRIM, README, Run time); the engine's block routes clean with 5100 cells and 613 flops (trim_flow in TRIM); the learn-mode current on the gate netlist is not measured, since ngspice needs about 35 GB for the engine's 53 134 devices on the kit's models (signoff/pending, learn_current) |
