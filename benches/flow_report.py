@@ -33,6 +33,7 @@ flow itself (`make flow`) takes about 7 minutes wall and 13 CPU-minutes (flow/co
 import os
 import re
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 REPORT = os.path.join(ROOT, "build", "flow", "report.txt")
@@ -49,10 +50,20 @@ WAIT_POLLS = 720                       # 5 s each: an hour; the flow takes about
 RULES = ["setup_violations", "hold_violations", "max_slew", "max_cap", "max_fanout"]
 
 
+PREFIX = ["flow_report"]               # the bench's name in its messages
+
+
 def die(msg):
-    sys.exit(f"flow_report: {msg}")
+    sys.exit(f"{PREFIX[0]}: {msg}")
 
 
+def rel(path):
+    return os.path.relpath(path, ROOT)
+
+
+# ---------------------------------------------------------------------------------------------
+# Shared with the trim engine's bench (benches/trim_flow_report.py)
+# ---------------------------------------------------------------------------------------------
 def alive(pid):
     try:
         os.kill(pid, 0)
@@ -63,47 +74,50 @@ def alive(pid):
     return True
 
 
-def wait_for_flow():
+def wait_for_flow(running, flow_rc, what, out):
     """Wait while make test's flow runs; fail if it failed or outlasts the wait."""
-    import time
-    if os.path.isfile(RUNNING):
-        text = open(RUNNING).read().strip()
+    if os.path.isfile(running):
+        text = open(running).read().strip()
         if not text.isdigit():
-            die(f"unread process id in {os.path.relpath(RUNNING, ROOT)}: {text!r}")
+            die(f"unread process id in {rel(running)}: {text!r}")
         pid = int(text)
         for _ in range(WAIT_POLLS):
             if not alive(pid):
                 break
             time.sleep(5)
         else:
-            die(f"the flow (process {pid}) still runs after {WAIT_POLLS} polls of 5 s")
-    if os.path.isfile(FLOW_RC):
-        rc = open(FLOW_RC).read().strip()
+            die(f"{what} (process {pid}) still runs after {WAIT_POLLS} polls of 5 s")
+    if os.path.isfile(flow_rc):
+        rc = open(flow_rc).read().strip()
         if rc != "0":
-            die(f"the flow failed (exit {rc!r} in {os.path.relpath(FLOW_RC, ROOT)}; its output is "
-                "in build/flow.out)")
+            die(f"{what} failed (exit {rc!r} in {rel(flow_rc)}; its output is in {out})")
 
 
-def main():
-    wait_for_flow()
-    for path in (BUILT_GATES, COMMITTED_GATES):
+def check_current(built, committed, report, synth_stat, inputs, flow_target, gates_target,
+                  committed_note):
+    """The committed netlist equal to the flow's, and the report newer than every input."""
+    for path in (built, committed):
         if not os.path.isfile(path):
-            die(f"{os.path.relpath(path, ROOT)} not found: run `make flow` (and `make gates`)")
-    if open(BUILT_GATES, "rb").read() != open(COMMITTED_GATES, "rb").read():
-        die("flow/zeboc_sar.spice, which the power and pd benches simulate, differs from the "
-            "flow's build/flow/zeboc_sar.spice: run `make gates` and commit it")
-    for path in (REPORT, SYNTH_STAT):
+            die(f"{rel(path)} not found: run `make {flow_target}` (and `make {gates_target}`)")
+    if open(built, "rb").read() != open(committed, "rb").read():
+        die(f"{rel(committed)}{committed_note} differs from the flow's {rel(built)}: run "
+            f"`make {gates_target}` and commit it")
+    for path in (report, synth_stat):
         if not os.path.isfile(path):
-            die(f"{os.path.relpath(path, ROOT)} not found: run `make flow` first")
-    made = min(os.path.getmtime(REPORT), os.path.getmtime(SYNTH_STAT))
-    for path in INPUTS:
+            die(f"{rel(path)} not found: run `make {flow_target}` first")
+    made = min(os.path.getmtime(report), os.path.getmtime(synth_stat))
+    for path in inputs:
         if not os.path.isfile(path):
-            die(f"flow input {os.path.relpath(path, ROOT)} not found")
+            die(f"flow input {rel(path)} not found")
         if os.path.getmtime(path) > made:
-            die(f"the flow's report is older than {os.path.relpath(path, ROOT)}: run `make flow`")
+            die(f"the report {rel(report)} is older than {rel(path)}: run `make {flow_target}`")
 
-    corners, cells, by_master = {}, None, {}
-    for line in open(REPORT):
+
+def read_report(report, checks=()):
+    """{corner: figures}, {routing check: count} of the checks named, the cell count and
+    {master: count}; any other line fails."""
+    corners, counts, cells, by_master = {}, {}, None, {}
+    for line in open(report):
         f = line.split()
         if not f:
             continue
@@ -117,6 +131,8 @@ def main():
                                  **{r: int(kv[r]) for r in RULES}}
             except (KeyError, ValueError):
                 die(f"unread line: {line.strip()}")
+        elif f[0] in checks and len(f) == 2 and f[1].isdigit():
+            counts[f[0]] = int(f[1])
         elif f[0] == "cells" and len(f) == 2:
             cells = int(f[1])
         elif f[0] == "cell" and len(f) == 3:
@@ -125,17 +141,36 @@ def main():
             die(f"unread line: {line.strip()}")
     for c in ("slow", "fast"):
         if c not in corners:
-            die(f"no line for the {c} corner in {os.path.relpath(REPORT, ROOT)}")
+            die(f"no line for the {c} corner in {rel(report)}")
+    for c in checks:
+        if c not in counts:
+            die(f"no {c} line in {rel(report)}")
     if cells is None or not by_master or sum(by_master.values()) != cells:
         die("the cell count is missing or disagrees with the cells listed")
+    return corners, counts, cells, by_master
 
+
+def synth_cells(synth_stat):
+    """Kit cells out of synthesis, from Yosys's statistics."""
     synth = None
-    for line in open(SYNTH_STAT):
+    for line in open(synth_stat):
         m = re.match(r"\s*(\d+)\s+\S+\s+cells\s*$", line)
         if m:
             synth = int(m.group(1))
     if synth is None:
-        die(f"no cell count in {os.path.relpath(SYNTH_STAT, ROOT)}")
+        die(f"no cell count in {rel(synth_stat)}")
+    return synth
+
+
+# ---------------------------------------------------------------------------------------------
+# The logic's bench
+# ---------------------------------------------------------------------------------------------
+def main():
+    wait_for_flow(RUNNING, FLOW_RC, "the flow", "build/flow.out")
+    check_current(BUILT_GATES, COMMITTED_GATES, REPORT, SYNTH_STAT, INPUTS, "flow", "gates",
+                  ", which the power and pd benches simulate,")
+    corners, _, cells, by_master = read_report(REPORT)
+    synth = synth_cells(SYNTH_STAT)
 
     hold_buffers = sum(n for m, n in by_master.items() if "__dlygate" in m)
     clock_buffers = sum(n for m, n in by_master.items() if "__clkbuf" in m)

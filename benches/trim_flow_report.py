@@ -14,7 +14,7 @@ byte for byte. It runs no tool and simulates nothing (no corners: the report hol
 flow's Liberty corners).
 
 While `make test` runs the engine's flow, build/trim_flow.running holds its process id; this
-bench waits for that process to end (a poll every 5 s, at most WAIT_POLLS polls), then fails if
+bench waits for that process to end (benches/flow_report.py, wait_for_flow: at most an hour), then fails if
 build/trim_flow.rc holds a non-zero exit code of the flow.
 
 Prints:
@@ -45,7 +45,6 @@ import re
 import subprocess
 import sys
 import tempfile
-import time
 
 # ---------------------------------------------------------------------------------------------
 # Files
@@ -62,137 +61,35 @@ INPUTS = [os.path.join(ROOT, p) for p in (
     "flow/report.tcl", "flow/trim.mk")]
 RUNNING = os.path.join(ROOT, "build", "trim_flow.running")
 FLOW_RC = os.path.join(ROOT, "build", "trim_flow.rc")
-WAIT_POLLS = 720                       # 5 s each: an hour
-RULES = ["setup_violations", "hold_violations", "max_slew", "max_cap", "max_fanout"]
+INPUT_CELLS = os.path.join(ROOT, "flow", "zeboc_trim_inputs.spice")
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import flow_report as fr  # noqa: E402
 
-def die(msg):
-    sys.exit(f"trim_flow_report: {msg}")
-
-
-def rel(path):
-    return os.path.relpath(path, ROOT)
-
-
-# ---------------------------------------------------------------------------------------------
-# Wait for make test's flow
-# ---------------------------------------------------------------------------------------------
-def alive(pid):
-    try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        return True
-    return True
-
-
-def wait_for_flow():
-    if os.path.isfile(RUNNING):
-        text = open(RUNNING).read().strip()
-        if not text.isdigit():
-            die(f"unread process id in {rel(RUNNING)}: {text!r}")
-        pid = int(text)
-        for _ in range(WAIT_POLLS):
-            if not alive(pid):
-                break
-            time.sleep(5)
-        else:
-            die(f"the engine's flow (process {pid}) still runs after {WAIT_POLLS} polls of 5 s")
-    if os.path.isfile(FLOW_RC):
-        rc = open(FLOW_RC).read().strip()
-        if rc != "0":
-            die(f"the engine's flow failed (exit {rc!r} in {rel(FLOW_RC)}; its output is in "
-                "build/trim_flow.out)")
-
-
-# ---------------------------------------------------------------------------------------------
-# Report
-# ---------------------------------------------------------------------------------------------
-def read_report():
-    """{corner: figures}, {routing check: count}, the cell count and {master: count}."""
-    corners, checks, cells, by_master = {}, {}, None, {}
-    for line in open(REPORT):
-        f = line.split()
-        if not f:
-            continue
-        if f[0] == "corner":
-            if len(f) != 2 + 2 * (2 + len(RULES)):
-                die(f"unread line: {line.strip()}")
-            kv = dict(zip(f[2::2], f[3::2]))
-            try:
-                corners[f[1]] = {"setup": float(kv["setup_slack_ns"]),
-                                 "hold": float(kv["hold_slack_ns"]),
-                                 **{r: int(kv[r]) for r in RULES}}
-            except (KeyError, ValueError):
-                die(f"unread line: {line.strip()}")
-        elif f[0] in ("drc", "antenna") and len(f) == 2 and f[1].isdigit():
-            checks[f[0]] = int(f[1])
-        elif f[0] == "cells" and len(f) == 2:
-            cells = int(f[1])
-        elif f[0] == "cell" and len(f) == 3:
-            by_master[f[1]] = int(f[2])
-        elif f[0] != "excluded":
-            die(f"unread line: {line.strip()}")
-    for c in ("slow", "fast"):
-        if c not in corners:
-            die(f"no line for the {c} corner in {rel(REPORT)}")
-    for c in ("drc", "antenna"):
-        if c not in checks:
-            die(f"no {c} line in {rel(REPORT)}")
-    if cells is None or not by_master or sum(by_master.values()) != cells:
-        die("the cell count is missing or disagrees with the cells listed")
-    return corners, checks, cells, by_master
-
-
-def synth_cells():
-    synth = None
-    for line in open(SYNTH_STAT):
-        m = re.match(r"\s*(\d+)\s+\S+\s+cells\s*$", line)
-        if m:
-            synth = int(m.group(1))
-    if synth is None:
-        die(f"no cell count in {rel(SYNTH_STAT)}")
-    return synth
+fr.PREFIX[0] = "trim_flow_report"
+die, rel, RULES = fr.die, fr.rel, fr.RULES
 
 
 def main():
-    wait_for_flow()
-
-    # Committed netlist equal to the flow's
-    for path in (BUILT_GATES, COMMITTED_GATES):
-        if not os.path.isfile(path):
-            die(f"{rel(path)} not found: run `make trim-flow` (and `make trim-gates`)")
-    if open(BUILT_GATES, "rb").read() != open(COMMITTED_GATES, "rb").read():
-        die("flow/zeboc_trim.spice differs from the flow's build/trim_flow/zeboc_trim.spice: run "
-            "`make trim-gates` and commit it")
+    fr.wait_for_flow(RUNNING, FLOW_RC, "the engine's flow", "build/trim_flow.out")
+    fr.check_current(BUILT_GATES, COMMITTED_GATES, REPORT, SYNTH_STAT, INPUTS, "trim-flow",
+                     "trim-gates", "")
 
     # Committed input cells equal to those the committed netlist gives (flow/trim_ports.py)
-    inputs = os.path.join(ROOT, "flow", "zeboc_trim_inputs.spice")
     with tempfile.TemporaryDirectory() as tmp:
         fresh = os.path.join(tmp, "zeboc_trim_inputs.spice")
         p = subprocess.run([sys.executable, os.path.join(ROOT, "flow", "trim_ports.py"),
                             COMMITTED_GATES, fresh], capture_output=True, text=True)
         if p.returncode != 0:
             die("flow/trim_ports.py failed: " + (p.stderr or p.stdout).strip())
-        if not os.path.isfile(inputs) or open(fresh, "rb").read() != open(inputs, "rb").read():
+        if not os.path.isfile(INPUT_CELLS) or open(fresh, "rb").read() != open(INPUT_CELLS,
+                                                                                "rb").read():
             die("flow/zeboc_trim_inputs.spice differs from what flow/trim_ports.py makes of "
                 "flow/zeboc_trim.spice: run `make trim-gates` and commit it")
 
-    # Report present and newer than every input
-    for path in (REPORT, SYNTH_STAT):
-        if not os.path.isfile(path):
-            die(f"{rel(path)} not found: run `make trim-flow` first")
-    made = min(os.path.getmtime(REPORT), os.path.getmtime(SYNTH_STAT))
-    for path in INPUTS:
-        if not os.path.isfile(path):
-            die(f"flow input {rel(path)} not found")
-        if os.path.getmtime(path) > made:
-            die(f"the engine's report is older than {rel(path)}: run `make trim-flow`")
-
     # Figures
-    corners, checks, cells, by_master = read_report()
-    synth = synth_cells()
+    corners, checks, cells, by_master = fr.read_report(REPORT, ("drc", "antenna"))
+    synth = fr.synth_cells(SYNTH_STAT)
     timing = sum(c[r] for c in corners.values() for r in RULES[:2])
     rules = sum(c[r] for c in corners.values() for r in RULES[2:])
     flops = sum(n for m, n in by_master.items() if re.match(r"sky130_fd_sc_hd__(e|s)?df", m))
